@@ -1,0 +1,32 @@
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+CELLS := m1_pair
+
+.PHONY: gmcell test signoff venv views clean
+
+gmcell: venv $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
+
+venv: $(VENV)/.ready
+
+$(VENV)/.ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build/m1_pair/m1_pair.gds: venv design/gmcell/m1_pair.py $(wildcard sevstack/*.py)
+	$(PYTHON) design/gmcell/m1_pair.py --out build/m1_pair
+
+views: gmcell
+	cp build/m1_pair/m1_pair.spice views/m1_pair.spice
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: gmcell
+	signoff run signoff/gmcell.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,115 @@
+"""Devices, size ranges and rule values of the installed ihp-sg13g2 kit."""
+
+import json
+import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+GRID_NM = 5
+DEFAULT_KIT = 'ihp-sg13g2'
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str            # model name in SPICE
+    pcell: str           # PCell in the SG13_dev library
+    prefix: str          # key prefix in the kit's technology parameters
+    terminals: tuple     # port order of the kit's subcircuit
+    kind: str            # 'mos' or 'cap'
+    polarity: str        # 'p', 'n' or ''
+    w_range: tuple       # um, per finger
+    l_range: tuple       # um
+
+
+# DEVICE TABLE
+# Ranges and terminals are filled in from the kit; only the mapping between
+# model names, PCells and parameter prefixes is written here.
+_DEVICES = {
+    'sg13_hv_pmos': ('pmosHV', 'pmosHV', 'mos', 'p', 'sg13g2_moshv_mod.lib'),
+    'sg13_hv_nmos': ('nmosHV', 'nmosHV', 'mos', 'n', 'sg13g2_moshv_mod.lib'),
+    'sg13_lv_pmos': ('pmos', 'pmos', 'mos', 'p', 'sg13g2_moslv_mod.lib'),
+    'sg13_lv_nmos': ('nmos', 'nmos', 'mos', 'n', 'sg13g2_moslv_mod.lib'),
+    'cap_cmim': ('cmim', 'cmim', 'cap', '', 'capacitors_mod.lib'),
+}
+
+
+def _to_um(text):
+    match = re.fullmatch(r'\s*([0-9.eE+-]+)\s*([munp]?)\s*', str(text))
+    if not match:
+        raise KitError(f'cannot read the size {text!r} from the kit')
+    scale = {'': 1e6, 'm': 1e3, 'u': 1.0, 'n': 1e-3, 'p': 1e-6}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+class Kit:
+    def __init__(self, name=DEFAULT_KIT, root=None):
+        root = root or os.environ.get('PDK_ROOT')
+        if not root:
+            raise KitError('PDK_ROOT is not set, so no kit can be found')
+        self.name = name
+        self.root = Path(root) / name
+        self.klayout_dir = self.root / 'libs.tech' / 'klayout'
+        self.models_dir = self.root / 'libs.tech' / 'ngspice' / 'models'
+        tech_json = self.klayout_dir / 'python' / 'sg13g2_pycell_lib' / 'sg13g2_tech.json'
+        if not tech_json.is_file():
+            raise KitError(f'kit {name!r} is not installed: {tech_json} is missing')
+        try:
+            self.params = json.loads(tech_json.read_text())['techParams']
+        except (ValueError, KeyError) as error:
+            raise KitError(f'cannot read the technology parameters of kit {name!r}: {error}')
+        self.devices = {model: self._device(model, *entry) for model, entry in _DEVICES.items()}
+
+    def _device(self, model, pcell, prefix, kind, polarity, library):
+        terminals = self._terminals(model, library)
+        if kind == 'cap':
+            low, high = _to_um(self.params['cmim_minLW']), _to_um(self.params['cmim_maxLW'])
+            return Device(model, pcell, prefix, terminals, kind, polarity, (low, high), (low, high))
+        w_range = (_to_um(self.params[f'{prefix}_minW']), _to_um(self.params[f'{prefix}_maxW']))
+        l_range = (_to_um(self.params[f'{prefix}_minL']), _to_um(self.params[f'{prefix}_maxL']))
+        return Device(model, pcell, prefix, terminals, kind, polarity, w_range, l_range)
+
+    def _terminals(self, model, library):
+        path = self.models_dir / library
+        if not path.is_file():
+            raise KitError(f'kit {self.name!r} has no model file {path}')
+        pattern = re.compile(rf'^\s*\.subckt\s+{model}\s+(.*)$', re.IGNORECASE)
+        for line in path.read_text(errors='replace').splitlines():
+            match = pattern.match(line)
+            if match:
+                return tuple(word.lower() for word in match.group(1).split() if '=' not in word)
+        raise KitError(f'no subcircuit {model} in {path}')
+
+    def device(self, name):
+        if name not in self.devices:
+            known = ', '.join(sorted(self.devices))
+            raise KitError(f'device {name!r} is not a device of kit {self.name} ({known})')
+        return self.devices[name]
+
+    def rule(self, key):
+        """A rule value in um, such as 'LU_a' or 'Cnt_a'."""
+        if key not in self.params:
+            raise KitError(f'kit {self.name} states no rule {key}')
+        return float(self.params[key])
+
+
+@lru_cache(maxsize=None)
+def load(name=DEFAULT_KIT, root=None):
+    return Kit(name, root or os.environ.get('PDK_ROOT'))
+
+
+def to_nm(value, what):
+    """A length in um as a whole number of nm on the kit's grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f'{what} must be a number of um, not {value!r}')
+    if value != value or value <= 0:
+        raise KitError(f'{what} must be a positive length, not {value!r}')
+    nm = round(value * 1000)
+    if abs(nm - value * 1000) > 1e-6 or nm % GRID_NM:
+        raise KitError(f'{what} = {value} um is not on the kit grid of {GRID_NM} nm')
+    return nm

@@ -1,0 +1,192 @@
+"""Interdigitated pairs of stacks, and a stack placed on its own."""
+
+from .kit import KitError
+from .netlist import Device
+from .ring import RING_WIDTH, WELL_MARGIN
+from .route import METAL1, METAL2, METAL3, Drawing
+from .stack import LATCHUP_MARGIN, SegmentArray, Stack
+
+TERMINALS = ('d', 'g', 's', 'b')
+EDGE_GAP = 1400          # array edge to the ring's active
+OUTSIDE = 900            # ring well edge to a gate column
+GATE_COLUMN = 400
+
+
+class ArrayPrimitive:
+    """Rows of segments of one or two stacks, optionally inside a guard ring."""
+
+    def __init__(self, stack, names, dummies, ring, nets):
+        if not isinstance(stack, Stack):
+            raise KitError(f'expected a Stack, not {stack!r}')
+        if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
+            raise KitError(f'dummies must be a whole number of segments a row end, not {dummies!r}')
+        if dummies and ring is None:
+            raise KitError('dummies are tied to the guard ring, so a ring is needed')
+        self.stack = stack
+        self.names = list(names)
+        self.dummies = dummies
+        self.ring = ring
+        self.nets = {name: dict(values) for name, values in (nets or {}).items()}
+        self.rows = None
+
+    def connect(self, name, **terminals):
+        if name not in self.names:
+            raise KitError(f'{name} is not a stack of this array ({", ".join(self.names)})')
+        unknown = set(terminals) - set(TERMINALS)
+        if unknown:
+            raise KitError(f'{name} has no terminal {", ".join(sorted(unknown))}')
+        self.nets.setdefault(name, {}).update(terminals)
+        return self
+
+    # DESCRIPTION
+    def check_nets(self):
+        for name in self.names:
+            for terminal in TERMINALS:
+                net = self.nets.get(name, {}).get(terminal)
+                if not isinstance(net, str) or not net:
+                    raise KitError(f'terminal {terminal} of {name} is unconnected: give it a net')
+        if self.ring is not None and self.ring.net is None:
+            self.ring.net = self.nets[self.names[0]]['b']
+
+    def devices(self):
+        """Every segment and dummy as its own kit device, from the description."""
+        self.check_nets()
+        stack = self.stack
+        devices = []
+        for name in self.names:
+            nets = self.nets[name]
+            count = stack.segments
+            inner = [f'{name}_n{index}' for index in range(1, count)]
+            chain = [nets['s']] + inner + [nets['d']]
+            for index in range(count):
+                devices.append(Device(f'{name}_{index + 1}', stack.device, stack.w_nm, stack.l_nm,
+                                      {'d': chain[index + 1], 'g': nets['g'], 's': chain[index], 'b': nets['b']}))
+        tie = self.ring.net if self.ring is not None else None
+        for index in range(2 * self.dummies * len(self.plan())):
+            devices.append(Device(f'{self.names[0]}_dummy{index + 1}', stack.device, stack.w_nm, stack.l_nm,
+                                  {'d': tie, 'g': tie, 's': tie, 'b': tie}))
+        return devices
+
+    def array(self):
+        rows = self.plan()
+        nets = {}
+        for name, label in zip(self.names, self.labels()):
+            nets[label] = {'s': self.nets[name]['s'], 'd': self.nets[name]['d'], 'prefix': name}
+        return SegmentArray(self.stack, rows, nets, self.dummies, self.ring)
+
+    def max_row_segments(self):
+        """Segments a row may hold so that every active lies within rule LU.a of the ring."""
+        reach = round(self.stack.kit_data.rule('LU_a') * 1000) - LATCHUP_MARGIN - EDGE_GAP
+        pitch = self.stack.w_nm + 800
+        count = (2 * reach - self.stack.w_nm) // pitch + 1
+        return count - 2 * self.dummies
+
+    # GEOMETRY
+    def draw(self, layout, cell):
+        """Draw into cell; returns the port shapes {net: (layer, box)} and the bounding box."""
+        self.check_nets()
+        array = self.array()
+        labels = self.labels()
+        width = array.width
+        ring_outer = EDGE_GAP + RING_WIDTH + WELL_MARGIN
+        column_x = {'left': -ring_outer - OUTSIDE, 'right': width + ring_outer + OUTSIDE}
+        boundary = {'left': column_x['left'] - 600, 'right': column_x['right'] + 600}
+        exit_x = {'left': boundary['left'] + 145, 'right': boundary['right'] - 145}
+        tie_x = (-EDGE_GAP - RING_WIDTH // 2, width + EDGE_GAP + RING_WIDTH // 2)
+
+        edge_targets, exits = {}, {}
+        for name, label in zip(self.names, labels):
+            chain = array.chain(label)
+            for net, (row, column, _) in ((self.nets[name]['s'], chain[0]), (self.nets[name]['d'], chain[-1])):
+                side = 'left' if column < array.columns / 2 else 'right'
+                if self.ring is not None and net == self.ring.net:
+                    edge_targets[net] = tie_x[0] if side == 'left' else tie_x[1]
+                else:
+                    edge_targets[net] = exit_x[side]
+                    exits[net] = side
+        gate_columns = {label: column_x['left' if index == 0 else 'right'] for index, label in enumerate(labels)}
+
+        drawing = array.draw(layout, cell, edge_targets, gate_columns, tie_x)
+        low, high = array.extent
+        ports = {}
+
+        if self.ring is not None:
+            inner = (-EDGE_GAP, low - 1000, width + EDGE_GAP, high + 1000)
+            outer = self.ring.draw(drawing, *inner, thick_oxide=self.stack.device.startswith('sg13_hv'))
+            for net, x in edge_targets.items():
+                if net == self.ring.net:
+                    for key, y in array.track_y.items():
+                        if key[0] == net:
+                            drawing.via1(x, y)
+            ports[self.ring.net] = (METAL1, (outer[0] + WELL_MARGIN, inner[1] - RING_WIDTH,
+                                             outer[0] + WELL_MARGIN + RING_WIDTH, inner[1]))
+            bottom, top = outer[1], outer[3]
+        else:
+            bottom, top = low - 1000, high + 1000
+
+        for net, side in exits.items():
+            y = [value for key, value in array.track_y.items() if key[0] == net][0]
+            x = exit_x[side]
+            ports[net] = (METAL2, (x - 145, y - 145, x + 145, y + 145))
+        for index, (name, label) in enumerate(zip(self.names, labels)):
+            x = gate_columns[label]
+            ys = array.gate_rows[label]
+            ports[self.nets[name]['g']] = (METAL3, (x - 200, min(ys) - 145, x + 200, min(ys) + 145))
+
+        self.bbox = (boundary['left'], bottom, boundary['right'], top)
+        self.array_drawn = array
+        return ports, drawing
+
+
+class Pair(ArrayPrimitive):
+    """Two stacks of one size, interleaved in a pattern such as ABBA, mirrored on alternate rows."""
+
+    def __init__(self, stack, pattern='ABBA', dummies=1, ring=None, names=None, nets=None):
+        if not isinstance(stack, Stack):
+            raise KitError(f'expected a Stack, not {stack!r}')
+        names = names or (f'{stack.name}A', f'{stack.name}B')
+        super().__init__(stack, names, dummies, ring, nets)
+        if len(self.names) != 2 or len(set(self.names)) != 2:
+            raise KitError(f'a pair needs two different stack names, not {names!r}')
+        if not isinstance(pattern, str) or not pattern or set(pattern) - {'A', 'B'}:
+            raise KitError(f'pattern {pattern!r} is odd: it may hold only A and B')
+        if pattern.count('A') != pattern.count('B'):
+            raise KitError(f'pattern {pattern!r} is odd: it must hold as many A as B')
+        per_unit = pattern.count('A')
+        if stack.segments % per_unit:
+            raise KitError(f'pattern {pattern!r} is odd for {stack.segments} segments: '
+                           f'{stack.segments / per_unit:g} units of {per_unit} segments a stack do not tile')
+        self.pattern = pattern
+
+    def labels(self):
+        return ['A', 'B']
+
+    def plan(self):
+        if self.rows is None:
+            units = self.stack.segments // self.pattern.count('A')
+            most = self.max_row_segments() // len(self.pattern)
+            if most < 1:
+                raise KitError(f'one {self.pattern} unit of {self.stack.w} um segments with {self.dummies} '
+                               f'dummies a side is too wide for rule LU.a')
+            per_row = max(k for k in range(1, min(most, units) + 1) if units % k == 0)
+            mirrored = self.pattern.translate(str.maketrans('AB', 'BA'))
+            self.rows = [(self.pattern if row % 2 == 0 else mirrored) * per_row
+                         for row in range(units // per_row)]
+        return self.rows
+
+
+class Single(ArrayPrimitive):
+    """One stack on its own, in as few rows as rule LU.a allows."""
+
+    def __init__(self, stack, dummies=0, ring=None, nets=None):
+        super().__init__(stack, [stack.name], dummies, ring, {stack.name: nets} if nets else None)
+
+    def labels(self):
+        return ['A']
+
+    def plan(self):
+        if self.rows is None:
+            most = max(1, self.max_row_segments())
+            per_row = max(k for k in range(1, min(most, self.stack.segments) + 1) if self.stack.segments % k == 0)
+            self.rows = ['A' * per_row for _ in range(self.stack.segments // per_row)]
+        return self.rows
