@@ -1,0 +1,153 @@
+gmcell design review
+====================
+
+gmcell is an ultra-low-gm transconductor on IHP SG13G2 whose input pair works in strong-inversion triode, and it is drawn by our library sevstack. This table follows each finding of "Design review of the gmcell plan" to its fix in "gmcell and the sevstack array compiler" and to the test or run that covers it.
+
+Only sevstack and the input pair m1_pair are built so far. m1_pair holds M1A and M1B as 2 x 52 segments of sg13_hv_pmos 1.2 um x 9.6 um in 13 ABBA rows, mirrored to BAAB on alternate rows, with one dummy at each row end and an n-well tie ring on vdd_gm. The run ``signoff run signoff/gmcell.toml --only drc,lvs,lef,pex`` of 2026-12-22 found m1_pair DRC clean, and LVS matched its 130 devices and 5 ports.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 14 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. The enable edge overruns the boost budget.
+     - A minimum sg13_hv inverter and 0.1 pF of switch gates charged in 1 ns draw tens to hundreds of uA at the enable edge.
+     - Blocks boost_current at every corner, worst at ff_0.
+     - The enable stage, the switches and the boost share one 2 uA budget at ff_0, built from long current-starved devices with a stated 1 us en edge.
+     - Not covered yet: gm_bias and the startup bench are not built (gmcell:spec:boost_current).
+   * - R2. The first enable edge can never settle.
+     - With one final value taken at the end of the run, VC is pulled to vdd between the edges and the first edge never settles.
+     - Blocks vc_settle.
+     - Each edge is measured in its own on-window of at least 20 ms, and the later of the two times is reported.
+     - Not covered yet: the startup bench is not built (gmcell:spec:vc_settle).
+   * - R3. The boost never ends at VTUNE of 0 or below.
+     - A boost ended by a comparator never sees its error fall under the threshold at VTUNE of 0 or below, so up to 2 uA flows while the cell is on.
+     - Lesser, since the case lies outside the tuning range.
+     - The boost ends on a timer, alone or with the comparator, and the startup bench checks at 0 and -10 mV that its current returns to zero.
+     - Not covered yet: gm_bias and the startup bench are not built (gmcell:spec:boost_current).
+   * - R4. A supply difference adds to VSD1.
+     - Any difference between vdd_gm and vdd_bias adds directly to VSD1, and about 100 mV of it turns M2 on in power-down.
+     - Lesser while every bench joins the pins.
+     - The crossing study moves one supply alone by 10 mV, and the datasheet states that the pins are joined at the cell.
+     - Not covered yet: the crossing study is not built (sevstack:crossing_study).
+   * - R5. VB settles slowly.
+     - About 9 pF on VB driven by a diode of 8.3 nS gives a time constant near 1.1 ms and about 7 ms of settling from 0.5 V.
+     - Lesser now, and blocks vc_settle if the boost leaves VB far off.
+     - The boost pre-charges VB to within tens of mV, and the hand sizing reports the VB time constant at the lowest-IB corner.
+     - Not covered yet: the hand sizing is not built (sevstack:hand_sizing).
+   * - R6. The servo input pair spends the mismatch budget.
+     - The servo input pair alone gives 0.44 mV of offset, and the whole replica path gives 0.62 to 0.90 mV against a budget of 0.6 mV.
+     - Blocks mismatch_gm_ratio.
+     - The offset budget is a root-sum-square of at most 0.4 mV over the replica path, which puts each servo input device at about 1,600 um2 or more.
+     - Not covered yet: the hand sizing and the Monte Carlo are not built (sevstack:hand_sizing, sevstack:monte_carlo).
+   * - R7. The gm_ratio window narrows at a high ratio.
+     - At the corner with a ratio of 5.23 the row's maximum of 6 is crossed at an error of only -1.55 mV, and mismatch is sampled only at tt_27.
+     - Blocks gm_ratio on real parts at an extreme corner without showing in CI.
+     - The error window is taken from each corner's own ratio, and the crossing study runs the 5.23 corner with the servo offset at -3 sigma.
+     - Not covered yet: the crossing study is not built (sevstack:crossing_study).
+   * - R8. The area estimate was low.
+     - The kit's PCell boxes add up to about 34,000 um2 with rings and the larger servo, above the 30,000 um2 of the area row.
+     - Lesser, since area is a stretch row.
+     - None to the design, since the area row stays a stretch row and is reported from the layout.
+     - Not covered yet: the gmcell layout is not built (sevstack:gmcell, gmcell:spec:area).
+   * - R9. The body effect of M3B squeezes M2B.
+     - With its source near 2.2 V over a substrate at vss, M3B needs a higher gate, which can push M2B out of saturation at VTUNE = 50 mV.
+     - Can block gm_ratio and thd at ss_0.
+     - The hand sizing computes the M2B headroom with model values at the output's peak and the worst corner, and the case stays as a row of the crossing study.
+     - Not covered yet: the hand sizing and the crossing study are not built (sevstack:hand_sizing, sevstack:crossing_study).
+   * - R10. LVS keeps the dummies.
+     - A row-end dummy that shares diffusion with a stack node is kept by LVS, so a netlist without dummies does not match the layout.
+     - Blocks sign-off of the first cell.
+     - The netlister writes every dummy as its own kit device with its real connections, and each dummy of m1_pair stands on its own diffusion with all four terminals on vdd_gm.
+     - tests/test_pair.py and the LVS of m1_pair cover the input pair. Not covered yet: gm_triode and gm_bias are not built (sevstack:gm_triode, sevstack:gm_bias).
+   * - R11. gm_check cannot see a wrong segment count.
+     - A reference chain built from the tiler's description is halved by the half_m1_segments patch together with M1, so gm_check passes.
+     - Lesser, because gm_20mV still catches the patch.
+     - The reference chain has a fixed segment count written in the deck and is biased at the probed VSG and VSD of M1A.
+     - Not covered yet: the gm bench is not built (gmcell:spec:gm_check).
+   * - R12. A boost on VC overshoots.
+     - A 2 uA boost on the 6 to 13 pF of VC outruns a comparator biased at 1 nA, so VC reaches vss and takes about 16 ms to recover.
+     - Blocks vc_settle.
+     - The servo slews VC alone, and the bounded boost acts only on the VB node, clamped at a replica level.
+     - Not covered yet: gm_bias and the startup bench are not built (gmcell:spec:vc_settle).
+   * - R13. Half of 50 segments does not tile.
+     - With 50 segments a side the fault's 25 segments make 12.5 ABBA units, so the Pair raises and the fault counts as uncaught.
+     - Blocks sign-off, since a named fault stands uncaught.
+     - The M1 count is a multiple of four (52 segments of 9.6 um), m1_pair.build() raises for any other count, and the Pair tiles half of it as 13 ABBA units.
+     - tests/test_pair.py covers the count check. Not covered yet: the gm bench and the hand sizing are not built (sevstack:fault:half_m1_segments, sevstack:hand_sizing).
+   * - R14. A final value from the end of the run passes a slow tail.
+     - A VC tail of 2 mV with a time constant of 50 ms settles in 1.2 ms against the end value but in 34.7 ms against the true one.
+     - vc_settle can pass a cell that misses it.
+     - The final value is an operating point solved with en high from the transient's end state, and the bench fails if the window's end differs from it by more than 0.1 mV.
+     - Not covered yet: the startup bench is not built (gmcell:spec:vc_settle).
+   * - R15. The zero-current state is a valid DC solution.
+     - With the boost off, an operating point can land where M1G, M2G and the VB diode carry no current, so gm reads 0.
+     - Blocks binding rows at any corner where the operating point lands there.
+     - A long-channel leaker into the M4G diode node, switched off by a mirror of ID1G, gives a start-up path in DC, and the gm bench prints ID1G.
+     - Not covered yet: gm_bias and the gm bench are not built (sevstack:gm_bias, gmcell:spec:gm_20mV).
+   * - R16. A boost ended on the servo error stops too early.
+     - The servo error closes within microseconds while VB still needs 8 to 9.5 ms to come within 1 mV at VTUNE = 10 mV.
+     - Blocks vc_settle at VTUNE = 10 mV.
+     - The boost ends on the replica's current balance, or drives VB past its final value and ends on a timer.
+     - Not covered yet: gm_bias and the startup bench are not built (sevstack:gm_bias, gmcell:spec:vc_settle).
+   * - Rejected. VB settling of 0.3 s.
+     - The time constant of 8 pF over 30 nS was written as 0.27 s, where it is 0.27 ms.
+     - None, since there is no fault.
+     - None is needed, and R5 already holds the VB time constant.
+     - Nothing to cover, since there is no fault.
+
+Checked without a fault
+-----------------------
+
+The design review found no fault in the vdd_gm current at VTUNE = 50 mV (5.1 nA typical and 6.1 nA worst) or in the thermal noise floor, and both agree with the scratch run in "gmcell and the sevstack array compiler", section Starting sizes. It found the headroom of M1, M2A, M3A, M4, M5 and the servo OTA's NMOS input sound and the sign of the local M2/M3 loop correct. Rule LU.a is on in the deck that signoff runs, so DRC can catch the ring_removed fault, and a segment W of 1.215 um lies on the 5 nm grid and 1.25 % over the 1 % LVS tolerance. The kit's pmosHV PCell checks no maximum size, so sevstack checks the kit range in Stack and again before it calls ``klayout -zz``. A schematic THD run gave 0.139 % both at the default tolerances and at reltol = 1e-5, so the thd bench keeps the defaults. The flicker noise of M2 and the leakage of the M1 n-well at 70 C were not checked.
+
+Cases from the second review
+----------------------------
+
+Issue 5 raised three more cases. The startup bench, gm_bias and gmcell do not exist yet, so each case stands as a pending row with the rule that its part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 28 18 34
+
+   * - Case
+     - Where it bites
+     - Status
+     - Rule when built
+   * - Case 1. The startup bench passes a loop that never starts.
+     - The nodeset from the end state finds the same dead solution, so vc_settle and boost_current both pass with VC near vdd.
+     - Not built yet (sevstack:startup_live_check).
+     - At the end of each on-window with VTUNE of 10 mV or more, the bench fails unless the M1G drain is within 1 mV of vtune and the M1G current matches the gm bench's live value.
+   * - Case 2. The output stays dead after VC has settled.
+     - At VTUNE = 10 mV the gate of M3B charges with only about 45 pA for over 4 ms more, while M4B pulls about 0.25 nA from iout.
+     - Not built yet (sevstack:startup_iout_settle).
+     - The startup bench holds iout at vagnd and requires its current to settle within 10 ms of each enable edge, at VTUNE = 10 mV too, and the gate of M3B is pre-charged if needed.
+   * - Case 3. gmcell has no enb port.
+     - A gm_triode added to share vc and vb needs enb, and gmcell offers only en, which has the wrong polarity.
+     - Not built yet (sevstack:gmcell_enb_port).
+     - gmcell brings out enb as an output in its port table, symbol, LEF and model, and every gm_triode that shares vc and vb connects to it.
+
+Measured CI times
+-----------------
+
+CI must end within 60 minutes on a 2-core machine. No step has been timed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Step
+     - Time on 2 cores
+   * - make gmcell
+     - not measured yet
+   * - make test
+     - not measured yet
+   * - signoff run
+     - not measured yet
