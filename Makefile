@@ -1,7 +1,6 @@
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
 
 CELLS := m1_pair
 
@@ -20,7 +19,7 @@ build/m1_pair/m1_pair.gds: venv design/gmcell/m1_pair.py $(wildcard sevstack/*.p
 	$(PYTHON) design/gmcell/m1_pair.py --out build/m1_pair
 
 views: gmcell
-	cp build/m1_pair/m1_pair.spice views/m1_pair.spice
+	cp build/m1_pair/m1_pair.spice build/m1_pair/m1_pair.lef views/
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -56,7 +56,7 @@ Findings
      - The kit's PCell boxes add up to about 34,000 um2 with rings and the larger servo, above the 30,000 um2 of the area row.
      - Lesser, since area is a stretch row.
      - None to the design, since the area row stays a stretch row and is reported from the layout.
-     - Not covered yet: the gmcell layout is not built (sevstack:gmcell, gmcell:spec:area).
+     - Not covered yet: the gmcell layout is not built (sevstack:gmcell; area is a stretch row and gates nothing).
    * - R9. The body effect of M3B squeezes M2B.
      - With its source near 2.2 V over a substrate at vss, M3B needs a higher gate, which can push M2B out of saturation at VTUNE = 50 mV.
      - Can block gm_ratio and thd at ss_0.
@@ -106,12 +106,12 @@ Findings
 Checked without a fault
 -----------------------
 
-The design review found no fault in the vdd_gm current at VTUNE = 50 mV (5.1 nA typical and 6.1 nA worst) or in the thermal noise floor, and both agree with the scratch run in "gmcell and the sevstack array compiler", section Starting sizes. It found the headroom of M1, M2A, M3A, M4, M5 and the servo OTA's NMOS input sound and the sign of the local M2/M3 loop correct. Rule LU.a is on in the deck that signoff runs, so DRC can catch the ring_removed fault, and a segment W of 1.215 um lies on the 5 nm grid and 1.25 % over the 1 % LVS tolerance. The kit's pmosHV PCell checks no maximum size, so sevstack checks the kit range in Stack and again before it calls ``klayout -zz``. A schematic THD run gave 0.139 % both at the default tolerances and at reltol = 1e-5, so the thd bench keeps the defaults. The flicker noise of M2 and the leakage of the M1 n-well at 70 C were not checked.
+The design review found no fault in the vdd_gm current at VTUNE = 50 mV (5.1 nA typical and 6.1 nA worst) or in the thermal noise floor, and both agree with the scratch run in "gmcell and the sevstack array compiler", section Starting sizes. It found the headroom of M1, M2A, M3A, M4, M5 and the servo OTA's NMOS input sound and the sign of the local M2/M3 loop correct. Rule LU.a is on in the deck that signoff runs, and it caught the ring_removed fault in the signoff run of 2026-12-22, and a segment W of 1.215 um lies on the 5 nm grid and 1.25 % over the 1 % LVS tolerance. The kit's pmosHV PCell checks no maximum size, so sevstack checks the kit range in Stack and again before it calls ``klayout -zz``. A schematic THD run gave 0.139 % both at the default tolerances and at reltol = 1e-5, so the thd bench keeps the defaults. The flicker noise of M2 and the leakage of the M1 n-well at 70 C were not checked.
 
 Cases from the second review
 ----------------------------
 
-Issue 5 raised three more cases. The startup bench, gm_bias and gmcell do not exist yet, so each case stands as a pending row with the rule that its part must follow.
+A second review of the plan raised three more cases, found by reading and not simulated. The startup bench, gm_bias and gmcell do not exist yet, so each case stands as a pending row with the rule that its part must follow.
 
 .. list-table::
    :header-rows: 1

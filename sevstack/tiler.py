@@ -117,4 +117,4 @@ class Tiler:
 
     def write_lef(self, path=None):
         path = self._target(path, '.lef')
-        return self._write_text(path, lefmod.abstract(self.name, self.bbox, self.port_shapes, self.directions))
+        return self._write_text(path, lefmod.abstract(self.name, self.bbox, self.port_shapes, self.directions, self.generator))
