@@ -1,0 +1,42 @@
+import importlib.util
+import os
+from contextlib import contextmanager
+from pathlib import Path
+
+import pytest
+
+os.environ.setdefault('PDK_ROOT', '/opt/pdk')
+
+from sevstack import KitError, pcell, tiler  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope='session')
+def m1_design():
+    path = ROOT / 'design' / 'gmcell' / 'm1_pair.py'
+    spec = importlib.util.spec_from_file_location('m1_pair', path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    folder = tmp_path / 'build'
+    monkeypatch.setattr(pcell, 'BUILD', folder)
+    monkeypatch.setattr(tiler, 'BUILD', folder)
+    return folder
+
+
+@pytest.fixture
+def refused(build):
+    """A context that expects a KitError before klayout runs and before any GDS is written."""
+    @contextmanager
+    def expect(match=None):
+        calls = len(pcell.CALLS)
+        with pytest.raises(KitError, match=match) as error:
+            yield error
+        assert pcell.CALLS[calls:] == []
+        assert list(build.parent.rglob('*.gds')) == []
+    return expect
