@@ -15,13 +15,13 @@ $(VENV)/.ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build/m1_pair/m1_pair.gds: venv design/gmcell/m1_pair.py $(wildcard sevstack/*.py)
+build/m1_pair/m1_pair.gds: design/gmcell/m1_pair.py $(wildcard sevstack/*.py) | venv
 	$(PYTHON) design/gmcell/m1_pair.py --out build/m1_pair
 
 views: gmcell
 	cp build/m1_pair/m1_pair.spice build/m1_pair/m1_pair.lef views/
 
-test: venv
+test: | venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: gmcell

@@ -1,6 +1,7 @@
 """Devices, size ranges and rule values of the installed ihp-sg13g2 kit."""
 
 import json
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -107,7 +108,7 @@ def to_nm(value, what):
     """A length in um as a whole number of nm on the kit's grid."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise KitError(f'{what} must be a number of um, not {value!r}')
-    if value != value or value <= 0:
+    if not math.isfinite(value) or value <= 0:
         raise KitError(f'{what} must be a positive length, not {value!r}')
     nm = round(value * 1000)
     if abs(nm - value * 1000) > 1e-6 or nm % GRID_NM:

@@ -144,10 +144,6 @@ class Pair(ArrayPrimitive):
     def __init__(self, stack, pattern='ABBA', dummies=1, ring=None, names=None, nets=None):
         if not isinstance(stack, Stack):
             raise KitError(f'expected a Stack, not {stack!r}')
-        names = names or (f'{stack.name}A', f'{stack.name}B')
-        super().__init__(stack, names, dummies, ring, nets)
-        if len(self.names) != 2 or len(set(self.names)) != 2:
-            raise KitError(f'a pair needs two different stack names, not {names!r}')
         if not isinstance(pattern, str) or not pattern or set(pattern) - {'A', 'B'}:
             raise KitError(f'pattern {pattern!r} is odd: it may hold only A and B')
         if pattern.count('A') != pattern.count('B'):
@@ -156,6 +152,10 @@ class Pair(ArrayPrimitive):
         if stack.segments % per_unit:
             raise KitError(f'pattern {pattern!r} is odd for {stack.segments} segments: '
                            f'{stack.segments / per_unit:g} units of {per_unit} segments a stack do not tile')
+        names = names or (f'{stack.name}A', f'{stack.name}B')
+        super().__init__(stack, names, dummies, ring, nets)
+        if len(self.names) != 2 or len(set(self.names)) != 2:
+            raise KitError(f'a pair needs two different stack names, not {names!r}')
         self.pattern = pattern
 
     def labels(self):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import kit as kitmod
 
-BUILD = Path(os.environ.get('SEVSTACK_BUILD', 'build'))
+BUILD = Path(os.environ.get('SEVSTACK_BUILD', Path(__file__).resolve().parents[1] / 'build'))
 CALLS = []   # parameter sets sent to klayout in this process
 
 _SCRIPT = '''

@@ -13,7 +13,7 @@ from .pair import ArrayPrimitive, Single
 from .route import Drawing
 from .stack import Stack
 
-BUILD = Path(os.environ.get('SEVSTACK_BUILD', 'build'))
+BUILD = Path(os.environ.get('SEVSTACK_BUILD', Path(__file__).resolve().parents[1] / 'build'))
 GAP = 2000
 
 

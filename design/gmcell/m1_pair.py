@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from sevstack import GuardRing, KitError, Pair, Stack, Tiler  # noqa: E402
+from sevstack import GuardRing, KitError, Pair, Stack, Tiler, pcell  # noqa: E402
 
 SEGMENTS = 52            # a side; a multiple of four so that half of it still tiles
 W = 1.2
@@ -36,7 +36,7 @@ def main():
     cell.write_gds(out / 'm1_pair.gds')
     cell.write_spice(out / 'm1_pair.spice')
     cell.write_lef(out / 'm1_pair.lef')
-    print(f'm1_pair: {len(cell.devices())} devices, {cell.area_um2:.0f} um2')
+    print(f'm1_pair: {len(cell.devices())} devices, {cell.area_um2:.0f} um2, {len(pcell.CALLS)} PCell calls')
 
 
 if __name__ == '__main__':
