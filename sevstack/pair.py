@@ -1,10 +1,10 @@
 """Interdigitated pairs of stacks, and a stack placed on its own."""
 
 from .kit import KitError
-from .netlist import Device
+from .netlist import Instance
 from .ring import RING_WIDTH, WELL_MARGIN
 from .route import METAL1, METAL2, METAL3, Drawing
-from .stack import LATCHUP_MARGIN, SegmentArray, Stack
+from .stack import LATCHUP_MARGIN, PAIR_MIN_L, SegmentArray, Stack
 
 TERMINALS = ('d', 'g', 's', 'b')
 EDGE_GAP = 1400          # array edge to the ring's active
@@ -59,11 +59,11 @@ class ArrayPrimitive:
             inner = [f'{name}_n{index}' for index in range(1, count)]
             chain = [nets['s']] + inner + [nets['d']]
             for index in range(count):
-                devices.append(Device(f'{name}_{index + 1}', stack.device, stack.w_nm, stack.l_nm,
+                devices.append(Instance(f'{name}_{index + 1}', stack.device, stack.w_nm, stack.l_nm,
                                       {'d': chain[index + 1], 'g': nets['g'], 's': chain[index], 'b': nets['b']}))
         tie = self.ring.net if self.ring is not None else None
         for index in range(2 * self.dummies * len(self.plan())):
-            devices.append(Device(f'{self.names[0]}_dummy{index + 1}', stack.device, stack.w_nm, stack.l_nm,
+            devices.append(Instance(f'{stack.name}_dummy{index + 1}', stack.device, stack.w_nm, stack.l_nm,
                                   {'d': tie, 'g': tie, 's': tie, 'b': tie}))
         return devices
 
@@ -152,6 +152,9 @@ class Pair(ArrayPrimitive):
         if stack.segments % per_unit:
             raise KitError(f'pattern {pattern!r} is odd for {stack.segments} segments: '
                            f'{stack.segments / per_unit:g} units of {per_unit} segments a stack do not tile')
+        if stack.l_nm < PAIR_MIN_L:
+            raise KitError(f'segments of {stack.l:g} um are too short to carry two gate lines; '
+                           f'a pair needs at least {PAIR_MIN_L / 1000:g} um')
         names = names or (f'{stack.name}A', f'{stack.name}B')
         super().__init__(stack, names, dummies, ring, nets)
         if len(self.names) != 2 or len(set(self.names)) != 2:

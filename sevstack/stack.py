@@ -21,6 +21,7 @@ STRIP_OUT = 230
 CHANNEL_EDGE = 255       # first track centre beyond a row's active end
 SIDE_MARGIN = 800        # pitch beyond W: poly end cap, gate pad and poly space
 GATE_SPLIT = 500         # offset of each gate line of a pair from mid-row
+PAIR_MIN_L = 1300        # both gate pads of a pair inside the poly
 LATCHUP_MARGIN = 500
 GATE_PAD_HEIGHT = 340    # Metal1 on a gate contact, tall enough for M1.d
 
@@ -107,9 +108,6 @@ class SegmentArray:
             counts = {row.count(name) for row in self.rows}
             if len(counts) != 1:
                 raise KitError(f'stack {name} must have the same number of segments in every row')
-        if len(self.names) > 1 and self.stack.l_nm < 2 * (GATE_SPLIT + POLY_PAD // 2) - 410 * 2 + 820:
-            raise KitError(f'segments of {self.stack.l} um are too short to carry two gate lines; '
-                           f'a pair needs at least 1.3 um')
 
     def lanes(self, name):
         return [[column + self.dummies for column, label in enumerate(row) if label == name]

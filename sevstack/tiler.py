@@ -44,6 +44,16 @@ class Tiler:
         """Checks that every net reaches two terminals or a port, and draws the cell."""
         if not self.primitives:
             raise KitError(f'{self.name} has nothing placed')
+        owners = {}
+        for index, primitive in enumerate(self.primitives):
+            for device in primitive.devices():
+                for net in device.nets.values():
+                    owners.setdefault(net, set()).add(index)
+        shared = sorted(net for net, places in owners.items() if len(places) > 1)
+        if shared:
+            raise KitError(f'nets {", ".join(shared)} join placed primitives, and sevstack does not route '
+                           f'between primitives yet')
+
         reached = {}
         for device in self.devices():
             for terminal, net in device.nets.items():

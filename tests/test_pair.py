@@ -135,3 +135,22 @@ def test_wider_segment_gives_fewer_a_row(m1, m1_design):
     wider = m1_like(m1_design, N, w=w_nm / 1000)
     assert len(wider.plan()[0]) < row
     assert actives_beyond_latchup_reach(route(m1_design, wider, 'm1_wide')).is_empty()
+
+
+# GATE LINES OF A PAIR
+def test_pair_segment_length_for_two_gate_lines(refused):
+    ring = GuardRing('nwell_tie', net='vdd_gm')
+    assert Pair(Stack('sg13_hv_pmos', w=1.2, l_total=1.3 * 4, segments=4), 'ABBA', ring=ring)
+    with refused('too short to carry two gate lines'):
+        Pair(Stack('sg13_hv_pmos', w=1.2, l_total=1.295 * 4, segments=4), 'ABBA', ring=ring)
+
+
+# PLACING TWO PRIMITIVES
+def test_net_across_primitives_is_refused(refused, m1_design):
+    first = m1_like(m1_design, 4)
+    second = Pair(Stack('sg13_hv_pmos', w=1.2, l_total=9.6 * 4, segments=4, name='M2'), 'ABBA',
+                  ring=GuardRing('nwell_tie', net='vdd_gm'))
+    second.connect('M2A', s='d1a', g='vc', d='x', b='vdd_gm')
+    second.connect('M2B', s='d1b', g='vc', d='y', b='vdd_gm')
+    with refused('join placed primitives'):
+        Tiler('two', ports=('vinp', 'vinn', 'vc', 'x', 'y')).place(first, second).route()
