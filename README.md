@@ -7,9 +7,9 @@ writes one device at a time, exactly as LVS sees them.
 
 The first block built with it is gmcell, the strong-inversion triode transconductor of "A simple nA/V
 CMOS transconductor for ultra-low power low-frequency gm-C filters", with its replica bias generator,
-power-down and start-up boost. Its specification is `signoff/gmcell.limits.toml`. Today the input pair
-`m1_pair` is built and signed off in DRC, LVS, extraction and LEF; the rest of the block stands in
-`signoff/pending`.
+power-down and start-up boost. Its specification is `signoff/gmcell.limits.toml`. So far the input pair
+`m1_pair` is built, and it passes signoff's DRC, LVS, extraction and LEF checks. The rest of the block
+stands in `signoff/pending`. `doc/sevstack.md` describes how the arrays are drawn.
 
 ## Set-up
 

@@ -1,0 +1,63 @@
+# sevstack arrays
+
+sevstack draws a long device as a series stack of kit segments. Each segment is one pmosHV or nmosHV
+PCell of the kit with ng = 1, drawn once for each distinct W and L by `klayout -zz` and cached under
+`build/pcells/`. Segments are placed with klayout.db and never redrawn. The netlister writes every
+segment and every dummy as its own kit device from the description (stack, pattern, rows and nets), so
+the netlist does not depend on the drawn geometry and LVS compares two independent views.
+
+## Sizes
+
+A Stack takes the device, W, the total length and the segment count, and refuses anything outside the
+kit's range before any PCell is drawn. The ranges are read from the kit's technology parameters, and
+the terminal order from the kit's model files. A total length that needs segments longer than the
+kit allows raises an error that names the limit and the smallest count that fits. A Pair also needs
+segments of at least 1.3 um, so that the gate contacts of both stacks fit on the poly.
+
+## Array
+
+Segments are turned by 90 degrees, so that the channel runs vertically with the source contact at the
+bottom and the drain contact at the top. They stand side by side in rows at a pitch of W + 0.8 um.
+
+- Every row of a Pair holds a whole number of pattern units, and alternate rows take the pattern with
+  A and B exchanged (ABBA, then BAAB). The rows hold as many units as rule LU.a allows with the ring
+  at both ends, reduced to a divisor of the unit count so that all rows are equal.
+- Each row ends in a dummy on each side. A dummy stands on its own diffusion and ties its source,
+  drain and gate to the ring by Metal1, so its bulk, source, drain and gate are all on the ring net.
+- The segments of one stack that share a position in each row form a lane. The chain runs up the first
+  lane and down the next, so that two consecutive segments always meet in the channel between their
+  rows, or in the top or bottom channel where the chain turns.
+- A channel between two rows carries Metal2 tracks, one per net, assigned left-edge first. A terminal
+  reaches its track by a Metal1 stub, taken from the left part of its contact if the segment lies
+  below the channel and from the right part if it lies above, so that stubs never meet.
+- Gate contacts sit on a poly pad beside the active. Each row carries one Metal2 gate line per stack,
+  and a Metal3 column outside the ring joins the rows (A on the left, B on the right).
+- The stack ends leave along the bottom or top channel. An end on the ring net drops onto the ring,
+  and any other end runs to the cell edge, where its port is labelled.
+
+The routing between placed primitives is not built yet, so the Tiler refuses a net that two
+primitives share.
+
+## m1_pair
+
+m1_pair holds M1A and M1B, 52 segments of 1.2 um by 9.6 um each, in 13 rows of ABBAABBA and BAABBAAB
+with a dummy at each end, inside an n-well tie ring on vdd_gm.
+
+| port | layer | description |
+|---|---|---|
+| vinp | Metal3 | gate of M1A, left column |
+| vinn | Metal3 | gate of M1B, right column |
+| d1a | Metal2 | drain end of M1A, right edge |
+| d1b | Metal2 | drain end of M1B, right edge |
+| vdd_gm | Metal1 | sources, n-well ring and dummies |
+
+The figures below come from `make gmcell` and `signoff run signoff/gmcell.toml` on 2026-12-22, on two
+cores (`taskset -c 0,1`) of this machine.
+
+| figure | value |
+|---|---|
+| devices in the netlist and in LVS | 130 (104 segments, 26 dummies) |
+| PCell calls of one build from an empty cache | 1 |
+| area (signoff figure m1_pair.area_um2) | 4159.3 um2 |
+| make gmcell, Python environment present | 2.2 s |
+| whole signoff run, with the three faults | 23.7 s |
