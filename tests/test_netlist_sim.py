@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -21,28 +22,7 @@ SEGMENTS = 5
 # 2.2, so the bound sits between the two.
 TOLERANCE = 0.20
 
-DECK = """\
-* stack of {segments} segments against one long device
-.lib cornerMOShv.lib mos_tt
-.include stack.spice
-.temp 27
-
-vs s 0 {supply}
-vb b 0 {supply}
-vg g 0 {gate}
-vstack d 0 {drain}
-vreference dr 0 {drain}
-
-xstack d g s b stack
-xreference dr g s b sg13_hv_pmos w=1.2u l=10u ng=1
-
-.control
-set num_threads=1
-op
-print i(vstack) i(vreference)
-.endc
-.end
-"""
+DECK = Path(__file__).parent / 'cases' / 'stack_vs_device.cir'
 
 
 def write_stack(path):
@@ -53,10 +33,11 @@ def write_stack(path):
     return tiler.write_spice(path).read_text()
 
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, bias):
     kit = kitmod.load()
     shutil.copy(kit.root / 'libs.tech' / 'ngspice' / '.spiceinit', folder / '.spiceinit')
-    (folder / 'deck.cir').write_text(deck)
+    shutil.copy(DECK, folder / 'deck.cir')
+    (folder / 'bias.spice').write_text(bias)
     home = folder / 'home'
     home.mkdir()
     environment = {
@@ -93,8 +74,8 @@ def test_stack_current_matches_one_long_device(tmp_path, region, drain):
     assert len(segments) == SEGMENTS, f'expected {SEGMENTS} devices in the stack netlist:\n{netlist}'
     assert all(' sg13_hv_pmos w=1.2u l=2u ' in line for line in segments), netlist
 
-    deck = DECK.format(segments=SEGMENTS, supply=SUPPLY, gate=f'{GATE:g}', drain=f'{drain:g}')
-    stdout, log = run_ngspice(tmp_path, deck)
+    bias = f'.param supply={SUPPLY:g} gate={GATE:g} drain={drain:g}\n'
+    stdout, log = run_ngspice(tmp_path, bias)
     stack_current = read_current(stdout, log, 'vstack')
     reference = read_current(stdout, log, 'vreference')
     ratio = stack_current / reference
