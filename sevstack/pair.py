@@ -4,12 +4,11 @@ from .kit import KitError
 from .netlist import Instance
 from .ring import RING_WIDTH, WELL_MARGIN
 from .route import METAL1, METAL2, METAL3, Drawing
-from .stack import LATCHUP_MARGIN, PAIR_MIN_L, SegmentArray, Stack
+from .stack import GATE_COLUMN, LATCHUP_MARGIN, PAIR_MIN_L, SIDE_MARGIN, SegmentArray, Stack
 
 TERMINALS = ('d', 'g', 's', 'b')
 EDGE_GAP = 1400          # array edge to the ring's active
 OUTSIDE = 900            # ring well edge to a gate column
-GATE_COLUMN = 400
 
 
 class ArrayPrimitive:
@@ -72,18 +71,18 @@ class ArrayPrimitive:
         nets = {}
         for name, label in zip(self.names, self.labels()):
             nets[label] = {'s': self.nets[name]['s'], 'd': self.nets[name]['d'], 'prefix': name}
-        return SegmentArray(self.stack, rows, nets, self.dummies, self.ring)
+        return SegmentArray(self.stack, rows, nets, self.dummies)
 
     def max_row_segments(self):
         """Segments a row may hold so that every active lies within rule LU.a of the ring."""
         reach = round(self.stack.kit_data.rule('LU_a') * 1000) - LATCHUP_MARGIN - EDGE_GAP
-        pitch = self.stack.w_nm + 800
+        pitch = self.stack.w_nm + SIDE_MARGIN
         count = (2 * reach - self.stack.w_nm) // pitch + 1
         return count - 2 * self.dummies
 
     # GEOMETRY
     def draw(self, layout, cell):
-        """Draw into cell; returns the port shapes {net: (layer, box)} and the bounding box."""
+        """Draw into cell; returns the port shapes {net: (layer, box)} and the drawing, and sets bbox."""
         self.check_nets()
         array = self.array()
         labels = self.labels()
@@ -131,10 +130,9 @@ class ArrayPrimitive:
         for index, (name, label) in enumerate(zip(self.names, labels)):
             x = gate_columns[label]
             ys = array.gate_rows[label]
-            ports[self.nets[name]['g']] = (METAL3, (x - 200, min(ys) - 145, x + 200, min(ys) + 145))
+            ports[self.nets[name]['g']] = (METAL3, (x - GATE_COLUMN // 2, min(ys) - 145, x + GATE_COLUMN // 2, min(ys) + 145))
 
         self.bbox = (boundary['left'], bottom, boundary['right'], top)
-        self.array_drawn = array
         return ports, drawing
 
 

@@ -18,10 +18,12 @@ POLY_PAD = 300           # poly around a gate contact
 STUB = VIA_PAD           # width of a Metal1 stub from a terminal to its track
 STRIP_IN = 70            # contact strip of a segment, from the active end
 STRIP_OUT = 230
+CONTACT_ENDS = 820       # source and drain ends of a segment's active, 2 x (Cnt.c + Cnt.a + Cnt.c + Cnt.f)
 CHANNEL_EDGE = 255       # first track centre beyond a row's active end
 SIDE_MARGIN = 800        # pitch beyond W: poly end cap, gate pad and poly space
 GATE_SPLIT = 500         # offset of each gate line of a pair from mid-row
 PAIR_MIN_L = 1300        # both gate pads of a pair inside the poly
+GATE_COLUMN = 400        # Metal3 column that joins the gate lines
 LATCHUP_MARGIN = 500
 GATE_PAD_HEIGHT = 340    # Metal1 on a gate contact, tall enough for M1.d
 
@@ -87,17 +89,15 @@ class Link:
 class SegmentArray:
     """Rows of equal segments; each stack's chain runs up and down its lanes."""
 
-    def __init__(self, stack, rows, nets, dummies=0, ring=None, gate_sides=None):
+    def __init__(self, stack, rows, nets, dummies=0):
         self.stack = stack
         self.rows = rows
         self.nets = nets
         self.dummies = dummies
-        self.ring = ring
         self.names = sorted({label for row in rows for label in row})
-        self.gate_sides = gate_sides or {name: 'left' for name in self.names}
         self.columns = len(rows[0]) + 2 * dummies
         self.pitch = stack.w_nm + SIDE_MARGIN
-        self.length = stack.l_nm + 820          # active length of one segment
+        self.length = stack.l_nm + CONTACT_ENDS
         self._check()
 
     # DESCRIPTION
@@ -179,7 +179,6 @@ class SegmentArray:
                 y += 2 * CHANNEL_EDGE + max(counts[row] - 1, 0) * TRACK_PITCH
             bottoms.append(y)
             y += self.length
-        self.row_bottoms = bottoms
         top = bottoms[-1] + self.length
 
         def track_y(channel, index):
@@ -223,7 +222,7 @@ class SegmentArray:
                     drawing.via1(x, gy)
                 drawing.via2(column_x, gy)
                 ys.append(gy)
-            drawing.vwire(METAL3, column_x, min(ys), max(ys), width=400)
+            drawing.vwire(METAL3, column_x, min(ys), max(ys), width=GATE_COLUMN)
 
         # DUMMIES TO THE RING
         for row, bottom in enumerate(bottoms):
