@@ -154,3 +154,15 @@ def test_net_across_primitives_is_refused(refused, m1_design):
     second.connect('M2B', s='d1b', g='vc', d='y', b='vdd_gm')
     with refused('join placed primitives'):
         Tiler('two', ports=('vinp', 'vinn', 'vc', 'x', 'y')).place(first, second).route()
+
+
+# FIRST LINES OF THE LIBRARY
+def test_first_lines(build):
+    m1 = Stack('sg13_hv_pmos', w=1.2, l_total=499.2, segments=52)
+    inp = Pair(m1, pattern='ABBA', dummies=1, ring=GuardRing('nwell_tie'))
+    inp.connect('MA', s='vdd', g='inp', d='outp', b='vdd')
+    inp.connect('MB', s='vdd', g='inn', d='outn', b='vdd')
+    cell = Tiler('first', ports=('inp', 'inn', 'outp', 'outn', 'vdd')).place(inp).route()
+    written = [cell.write_gds(), cell.write_spice(), cell.write_lef()]
+    assert [path.name for path in written] == ['first.gds', 'first.spice', 'first.lef']
+    assert all(path.parent == build / 'first' and path.stat().st_size for path in written)
