@@ -146,8 +146,10 @@ CI must end within 60 minutes on a 2-core machine. The times below come from ``.
    * - Step
      - Time on 2 cores
    * - make gmcell, with the Python environment set up from PyPI
-     - 14 s
-   * - make test (42 tests)
-     - 9 s
+     - 18 s
+   * - make test (43 tests)
+     - 13 s
    * - make signoff (DRC, LVS, extraction, LEF and three faults of m1_pair)
      - 25 s
+   * - the whole of .ci/run, with its system packages
+     - 59 s
