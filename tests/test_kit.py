@@ -45,3 +45,21 @@ def test_long_stack_names_limit_and_smallest_count(refused):
 def test_garbled_argument(refused, arguments):
     with refused():
         Stack('sg13_hv_pmos', **{**GOOD, **arguments})
+
+
+# KIT FILES
+def test_garbled_technology_file(tmp_path):
+    tech = tmp_path / 'ihp-sg13g2' / 'libs.tech' / 'klayout' / 'python' / 'sg13g2_pycell_lib'
+    tech.mkdir(parents=True)
+    (tech / 'sg13g2_tech.json').write_text('{"techParams": {"pmosHV_minW": ')
+    with pytest.raises(kitmod.KitError, match='cannot read the technology parameters'):
+        kitmod.Kit('ihp-sg13g2', root=tmp_path)
+
+
+def test_missing_model_file(tmp_path):
+    tech = tmp_path / 'ihp-sg13g2' / 'libs.tech' / 'klayout' / 'python' / 'sg13g2_pycell_lib'
+    tech.mkdir(parents=True)
+    real = kitmod.load().klayout_dir / 'python' / 'sg13g2_pycell_lib' / 'sg13g2_tech.json'
+    (tech / 'sg13g2_tech.json').write_text(real.read_text())
+    with pytest.raises(kitmod.KitError, match='has no model file'):
+        kitmod.Kit('ihp-sg13g2', root=tmp_path)
