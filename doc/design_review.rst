@@ -147,7 +147,7 @@ CI must end within 60 minutes on a 2-core machine. The times below come from ``.
      - Time on 2 cores
    * - make gmcell, with the Python environment set up from PyPI
      - 18 s
-   * - make test (43 tests)
+   * - make test
      - 13 s
    * - make signoff (DRC, LVS, extraction, LEF and three faults of m1_pair)
      - 25 s
