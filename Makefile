@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CELLS := m1_pair
 
-.PHONY: gmcell test signoff venv views clean
+.PHONY: gmcell test drawn signoff venv views clean
 
 gmcell: venv $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
 
@@ -23,6 +23,13 @@ views: gmcell
 
 test: | venv
 	$(PYTHON) -m pytest -q tests
+
+# Own check of the built GDS. It does not remake the cells, so that a planted
+# fault is judged as it lies.
+drawn: | venv
+	@status=0; for cell in $(CELLS); do \
+	    $(PYTHON) -m sevstack.drawn design/gmcell/$$cell.py build/$$cell/$$cell.gds || status=1; \
+	done; exit $$status
 
 signoff: gmcell
 	signoff run signoff/gmcell.toml

@@ -15,7 +15,7 @@ PORTS = ('vinp', 'vinn', 'd1a', 'd1b', 'vdd_gm')
 DIRECTIONS = {'vinp': 'INPUT', 'vinn': 'INPUT', 'd1a': 'INOUT', 'd1b': 'INOUT', 'vdd_gm': 'POWER'}
 
 
-def build(segments=SEGMENTS):
+def describe(segments=SEGMENTS):
     if isinstance(segments, bool) or not isinstance(segments, int) or segments % 4:
         raise KitError(f'm1_pair needs a segment count that is a multiple of four, not {segments!r}')
     m1 = Stack('sg13_hv_pmos', w=W, l_total=round(L_SEGMENT * segments, 3), segments=segments, name='M1')
@@ -23,7 +23,11 @@ def build(segments=SEGMENTS):
     pair.connect('M1A', s='vdd_gm', g='vinp', d='d1a', b='vdd_gm')
     pair.connect('M1B', s='vdd_gm', g='vinn', d='d1b', b='vdd_gm')
     return Tiler('m1_pair', ports=PORTS, directions=DIRECTIONS,
-                 generator='design/gmcell/m1_pair.py').place(pair).route()
+                 generator='design/gmcell/m1_pair.py').place(pair)
+
+
+def build(segments=SEGMENTS):
+    return describe(segments).route()
 
 
 def main():

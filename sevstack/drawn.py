@@ -1,0 +1,178 @@
+"""Own check that a built GDS holds every segment of its description at its place."""
+
+import argparse
+import importlib.util
+import sys
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+
+from .kit import KitError
+from .pair import ArrayPrimitive
+from .route import ACTIV, GATPOLY, NWELL, PSD, TGO
+
+
+def _um(value):
+    return f'{value / 1000:g}'
+
+
+def read(path, name):
+    """The top cell of a built GDS, refused when it cannot be judged."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f'{path} is missing, so {name} cannot be checked')
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise KitError(f'{path} is no readable GDS: {error}')
+    if not layout.has_cell(name):
+        raise KitError(f'{path} holds no cell {name}')
+    return layout, layout.cell(name)
+
+
+def gates(layout, cell):
+    """Channels of every transistor below cell, in the cell's frame."""
+    activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV)))
+    poly = db.Region(cell.begin_shapes_rec(layout.layer(*GATPOLY)))
+    return activ & poly
+
+
+def expected(primitive):
+    """{(row, column): stack name or None for a dummy}, rows counted from the bottom."""
+    array = primitive.array()
+    names = dict(zip(primitive.labels(), primitive.names))
+    return array, {(row, column): names.get(array.label(row, column))
+                   for row in range(len(array.rows)) for column in range(array.columns)}
+
+
+def _place(row, rows, column, columns, name, dummies):
+    where = f'row {row + 1} of {rows}'
+    if column < dummies:
+        return f'{where}, left end'
+    if column >= columns - dummies:
+        return f'{where}, right end'
+    return f'{where}, column {column + 1} ({name})'
+
+
+def check_array(layout, top, child_name, primitive):
+    """Problems of one placed array, each naming its row and place."""
+    title = f'{top.name}, array {"/".join(primitive.names)}'
+    if not layout.has_cell(child_name):
+        return [f'{title}: no cell {child_name} in the GDS'], db.Region()
+    child = layout.cell(child_name)
+    placements = [instance for instance in top.each_inst() if instance.cell_index == child.cell_index()]
+    if len(placements) != 1 or placements[0].size() != 1:
+        return [f'{title}: {child_name} must be placed once in {top.name}'], db.Region()
+    frame = placements[0].dcplx_trans.to_itrans(layout.dbu)
+
+    array, roles = expected(primitive)
+    stack = array.stack
+    device = stack.spec
+    rows, columns = len(array.rows), array.columns
+    problems = []
+    found = gates(layout, child)
+
+    # DEVICE LAYERS
+    wanted = [(TGO, 'thick gate oxide', stack.device.startswith('sg13_hv'))]
+    wanted += [(PSD, 'pSD', device.polarity == 'p'), (NWELL, 'NWell', device.polarity == 'p')]
+    covers = {layer: db.Region(child.begin_shapes_rec(layout.layer(*layer))) for layer, _, _ in wanted}
+
+    # GATES ON THE GRID
+    heights, placed = [], []
+    for polygon in found.each():
+        box = polygon.bbox()
+        at = f'({_um(box.left)}, {_um(box.bottom)}) um'
+        if not polygon.is_box() or (box.width(), box.height()) != (stack.w_nm, stack.l_nm):
+            problems.append(f'{title}: a gate of {_um(box.width())} by {_um(box.height())} um at {at} is no '
+                            f'{stack.w:g} by {stack.l:g} um segment of {stack.device}')
+            continue
+        column, offset = divmod(box.left, array.pitch)
+        if offset or not 0 <= column < columns:
+            problems.append(f'{title}: a segment at {at} is off the {columns} columns of the array')
+            continue
+        single = db.Region(box)
+        for layer, text, inside in wanted:
+            if (single - covers[layer]).is_empty() != inside:
+                problems.append(f'{title}: the segment at {at} is {"outside" if inside else "inside"} {text}')
+        heights.append(box.bottom)
+        placed.append((box.bottom, column))
+
+    # ROWS
+    # Row bottoms are the heights that hold the most segments, so that a single
+    # moved segment is named as moved and not as a new row.
+    counts = Counter(heights)
+    bottoms = sorted(sorted(counts, key=lambda y: (-counts[y], y))[:rows])
+    if len(bottoms) < rows:
+        problems.append(f'{title}: segments are drawn in {len(bottoms)} rows where the description has {rows}')
+    held = Counter()
+    for bottom, column in placed:
+        if bottom not in bottoms:
+            problems.append(f'{title}: a segment at ({_um(column * array.pitch)}, {_um(bottom)}) um '
+                            f'lies off the rows of the array')
+            continue
+        held[(bottoms.index(bottom), column)] += 1
+    for (row, column), name in sorted(roles.items()):
+        if row >= len(bottoms) or held[(row, column)]:
+            continue
+        what = 'the dummy' if name is None else f'segment {name}'
+        problems.append(f'{title}: {_place(row, rows, column, columns, name, array.dummies)}: '
+                        f'{what} is missing')
+    return problems, found.transformed(frame)
+
+
+def check(tiler, path):
+    """Problems of the GDS at path against the description in tiler (placed, not routed)."""
+    arrays = [(index, primitive) for index, primitive in enumerate(tiler.primitives)
+              if isinstance(primitive, ArrayPrimitive)]
+    if not arrays:
+        raise KitError(f'{tiler.name} places no array, so there is nothing to check')
+    layout, top = read(path, tiler.name)
+    problems, claimed = [], db.Region()
+    for index, primitive in arrays:
+        found, gates_in_top = check_array(layout, top, f'{tiler.name}_{index}', primitive)
+        problems += found
+        claimed += gates_in_top
+    for polygon in (gates(layout, top) - claimed).each():
+        box = polygon.bbox()
+        problems.append(f'{tiler.name}: a gate at ({_um(box.left)}, {_um(box.bottom)}) um lies in no array '
+                        f'of the description')
+    return problems
+
+
+def load_generator(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f'generator {path} is missing')
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    if not callable(getattr(module, 'describe', None)):
+        raise KitError(f'generator {path} has no describe() that returns its placed cell')
+    return module
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog='python -m sevstack.drawn')
+    parser.add_argument('generator')
+    parser.add_argument('gds')
+    args = parser.parse_args(argv)
+    try:
+        tiler = load_generator(args.generator).describe()
+        problems = check(tiler, args.gds)
+    except KitError as error:
+        print(f'drawn: {error}')
+        return 1
+    for problem in problems:
+        print(f'drawn: {problem}')
+    if problems:
+        print(f'drawn: {args.gds} FAILS with {len(problems)} problems')
+        return 1
+    count = len(tiler.devices())
+    print(f'drawn: {args.gds} holds the {count} segments and dummies of {tiler.name} at their places')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())
