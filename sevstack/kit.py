@@ -10,6 +10,7 @@ from pathlib import Path
 
 GRID_NM = 5
 DEFAULT_KIT = 'ihp-sg13g2'
+SAFE_NAME = re.compile(r'[A-Za-z][A-Za-z0-9_]*')
 
 
 class KitError(ValueError):
@@ -50,6 +51,7 @@ def _to_um(text):
 
 class Kit:
     def __init__(self, name=DEFAULT_KIT, root=None):
+        check_kit_name(name)
         root = root or os.environ.get('PDK_ROOT')
         if not root:
             raise KitError('PDK_ROOT is not set, so no kit can be found')
@@ -99,9 +101,27 @@ class Kit:
         return float(self.params[key])
 
 
-@lru_cache(maxsize=None)
 def load(name=DEFAULT_KIT, root=None):
-    return Kit(name, root or os.environ.get('PDK_ROOT'))
+    return _load(check_kit_name(name), root or os.environ.get('PDK_ROOT'))
+
+
+@lru_cache(maxsize=None)
+def _load(name, root):
+    return Kit(name, root)
+
+
+# NAMES
+def check_kit_name(name):
+    if not isinstance(name, str) or not name:
+        raise KitError(f'kit must be the name of an installed kit such as {DEFAULT_KIT!r}, not {name!r}')
+    return name
+
+
+def check_name(value, what):
+    """A name that the netlist, the GDS and the LEF all read as one word."""
+    if not isinstance(value, str) or not SAFE_NAME.fullmatch(value):
+        raise KitError(f'{what} {value!r} must begin with a letter and hold only letters, digits and underscores')
+    return value
 
 
 def to_nm(value, what):

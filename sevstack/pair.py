@@ -1,14 +1,15 @@
 """Interdigitated pairs of stacks, and a stack placed on its own."""
 
-from .kit import KitError
+from .kit import KitError, check_name
 from .netlist import Instance
-from .ring import RING_WIDTH, WELL_MARGIN
+from .ring import RING_WIDTH, SURROUNDS, WELL_MARGIN, GuardRing
 from .route import METAL1, METAL2, METAL3, Drawing
 from .stack import GATE_COLUMN, LATCHUP_MARGIN, PAIR_MIN_L, SIDE_MARGIN, SegmentArray, Stack
 
 TERMINALS = ('d', 'g', 's', 'b')
 EDGE_GAP = 1400          # array edge to the ring's active
 OUTSIDE = 900            # ring well edge to a gate column
+ARRAY_TYPES = {'p': 'PMOS', 'n': 'NMOS'}
 
 
 class ArrayPrimitive:
@@ -19,14 +20,21 @@ class ArrayPrimitive:
             raise KitError(f'expected a Stack, not {stack!r}')
         if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
             raise KitError(f'dummies must be a whole number of segments a row end, not {dummies!r}')
+        if ring is not None and not isinstance(ring, GuardRing):
+            raise KitError(f'ring must be a GuardRing or None, not {ring!r}')
+        if ring is not None and SURROUNDS[ring.kind] != stack.spec.polarity:
+            raise KitError(f'guard ring {ring.kind!r} goes only around {ARRAY_TYPES[SURROUNDS[ring.kind]]} '
+                           f'arrays, not around the {stack.device} stack {stack.name}')
         if dummies and ring is None:
             raise KitError('dummies are tied to the guard ring, so a ring is needed')
         self.stack = stack
-        self.names = list(names)
+        self.names = [check_name(name, 'stack name') for name in names]
         self.dummies = dummies
         self.ring = ring
-        self.nets = {name: dict(values) for name, values in (nets or {}).items()}
+        self.nets = {}
         self.rows = None
+        for name, terminals in (nets or {}).items():
+            self.connect(name, **terminals)
 
     def connect(self, name, **terminals):
         if name not in self.names:
@@ -34,6 +42,8 @@ class ArrayPrimitive:
         unknown = set(terminals) - set(TERMINALS)
         if unknown:
             raise KitError(f'{name} has no terminal {", ".join(sorted(unknown))}')
+        for terminal, net in terminals.items():
+            check_name(net, f'net on {name}.{terminal}')
         self.nets.setdefault(name, {}).update(terminals)
         return self
 

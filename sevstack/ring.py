@@ -1,18 +1,21 @@
 """Guard rings of contacted tie diffusion and Metal1."""
 
-from .kit import KitError
+from .kit import KitError, check_name
 from .route import ACTIV, METAL1, NWELL, PSD, TGO
 
 RING_WIDTH = 600
 WELL_MARGIN = 620       # NW.e1: tie in thick oxide
+SURROUNDS = {'nwell_tie': 'p', 'ptap': 'n'}   # polarity of the array inside each kind
 
 
 class GuardRing:
-    kinds = ('nwell_tie', 'ptap')
+    kinds = tuple(SURROUNDS)
 
     def __init__(self, kind, net=None):
         if kind not in self.kinds:
             raise KitError(f'guard ring kind {kind!r} is unknown; use one of {", ".join(self.kinds)}')
+        if net is not None:
+            check_name(net, 'guard ring net')
         self.kind = kind
         self.net = net
 

@@ -38,6 +38,7 @@ class Stack:
     name: str = 'M'
 
     def __post_init__(self):
+        kitmod.check_name(self.name, 'stack name')
         self.kit_data = kitmod.load(self.kit)
         self.spec = self.kit_data.device(self.device)
         if self.spec.kind != 'mos':

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from . import lef as lefmod
 from . import netlist
-from .kit import KitError
+from .kit import KitError, check_name
 from .pair import ArrayPrimitive, Single
 from .route import Drawing
 from .stack import Stack
@@ -19,10 +19,17 @@ GAP = 2000
 
 class Tiler:
     def __init__(self, name, ports=(), directions=None, generator='sevstack'):
-        if not isinstance(name, str) or not name.isidentifier():
-            raise KitError(f'cell name {name!r} is not a plain identifier')
-        self.name = name
-        self.ports = list(ports)
+        self.name = check_name(name, 'cell name')
+        self.ports = [check_name(port, 'port') for port in ports]
+
+        # SPICE ignores case, so vdd and VDD are one port.
+        seen = set()
+        for port in self.ports:
+            if port.lower() in seen:
+                raise KitError(f'port {port!r} of {name} is given twice, and the ports of a cell must differ '
+                               f'even when case is ignored')
+            seen.add(port.lower())
+
         self.directions = dict(directions or {})
         self.generator = generator
         self.primitives = []

@@ -31,12 +31,13 @@ def build(tmp_path, monkeypatch):
 
 @pytest.fixture
 def refused(build):
-    """A context that expects a KitError before klayout runs and before any GDS is written."""
+    """A context that expects a KitError before klayout runs, leaving no file of any kind behind."""
     @contextmanager
     def expect(match=None):
         calls = len(pcell.CALLS)
+        before = set(build.parent.rglob('*'))
         with pytest.raises(KitError, match=match) as error:
             yield error
         assert pcell.CALLS[calls:] == []
-        assert list(build.parent.rglob('*.gds')) == []
+        assert sorted(set(build.parent.rglob('*')) - before) == []
     return expect
