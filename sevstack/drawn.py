@@ -8,9 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import pcell
 from .kit import KitError
 from .pair import ArrayPrimitive
-from .route import ACTIV, GATPOLY, NWELL, PSD, TGO
+from .route import ACTIV, GATPOLY
 
 
 def _um(value):
@@ -47,13 +48,13 @@ def expected(primitive):
                    for row in range(len(array.rows)) for column in range(array.columns)}
 
 
-def _place(row, rows, column, columns, name, dummies):
+def _place(row, rows, column, columns, dummies):
     where = f'row {row + 1} of {rows}'
     if column < dummies:
         return f'{where}, left end'
     if column >= columns - dummies:
         return f'{where}, right end'
-    return f'{where}, column {column + 1} ({name})'
+    return f'{where}, column {column + 1}'
 
 
 def check_array(layout, top, child_name, primitive):
@@ -65,19 +66,24 @@ def check_array(layout, top, child_name, primitive):
     placements = [instance for instance in top.each_inst() if instance.cell_index == child.cell_index()]
     if len(placements) != 1 or placements[0].size() != 1:
         return [f'{title}: {child_name} must be placed once in {top.name}'], db.Region()
-    frame = placements[0].dcplx_trans.to_itrans(layout.dbu)
+    frame = placements[0].cplx_trans
 
     array, roles = expected(primitive)
     stack = array.stack
-    device = stack.spec
     rows, columns = len(array.rows), array.columns
     problems = []
     found = gates(layout, child)
 
-    # DEVICE LAYERS
-    wanted = [(TGO, 'thick gate oxide', stack.device.startswith('sg13_hv'))]
-    wanted += [(PSD, 'pSD', device.polarity == 'p'), (NWELL, 'NWell', device.polarity == 'p')]
-    covers = {layer: db.Region(child.begin_shapes_rec(layout.layer(*layer))) for layer, _, _ in wanted}
+    # GATES OF THE SEGMENT CELL
+    segment_name = pcell.cell_name(stack.spec, stack.w_nm, stack.l_nm)
+    proper = db.Region()
+    if layout.has_cell(segment_name):
+        segment = layout.cell(segment_name)
+        own = gates(layout, segment)
+        for instance in child.each_inst():
+            if instance.cell_index == segment.cell_index():
+                for trans in instance.cell_inst.each_cplx_trans():
+                    proper += own.transformed(trans)
 
     # GATES ON THE GRID
     heights, placed = [], []
@@ -92,10 +98,8 @@ def check_array(layout, top, child_name, primitive):
         if offset or not 0 <= column < columns:
             problems.append(f'{title}: a segment at {at} is off the {columns} columns of the array')
             continue
-        single = db.Region(box)
-        for layer, text, inside in wanted:
-            if (single - covers[layer]).is_empty() != inside:
-                problems.append(f'{title}: the segment at {at} is {"outside" if inside else "inside"} {text}')
+        if not (db.Region(box) - proper).is_empty():
+            problems.append(f'{title}: the segment at {at} is not drawn by the kit cell {segment_name}')
         heights.append(box.bottom)
         placed.append((box.bottom, column))
 
@@ -116,9 +120,8 @@ def check_array(layout, top, child_name, primitive):
     for (row, column), name in sorted(roles.items()):
         if row >= len(bottoms) or held[(row, column)]:
             continue
-        what = 'the dummy' if name is None else f'segment {name}'
-        problems.append(f'{title}: {_place(row, rows, column, columns, name, array.dummies)}: '
-                        f'{what} is missing')
+        what = 'the dummy' if name is None else f'a segment of {name}'
+        problems.append(f'{title}: {_place(row, rows, column, columns, array.dummies)}: {what} is missing')
     return problems, found.transformed(frame)
 
 

@@ -28,6 +28,12 @@ The project needs the machine's `signoff` command, which judges what `make gmcel
 
     make signoff    # signoff run signoff/gmcell.toml
 
+signoff drops shorted dummies before it compares the layout with the netlist, so a missing row-end
+dummy does not show in its LVS. Our own check holds every segment and dummy of the built GDS against
+the cell's description, and `.ci/run` runs it after the tests:
+
+    make drawn      # python -m sevstack.drawn on every cell, without remaking it
+
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
 stands in `signoff/pending` with its reason, and that list also names every part of the block that is
 not built yet. `.ci/run` runs the whole flow on a clean clone and prints that list at the end.

@@ -61,3 +61,21 @@ cores (`taskset -c 0,1`) of this machine.
 | area (signoff figure m1_pair.area_um2) | 4159.3 um2 |
 | make gmcell, Python environment present | 2.2 s |
 | whole signoff run, with the three faults | 23.7 s |
+
+## Drawn segments
+
+LVS drops a device whose four terminals share one net, so it cannot see a row-end dummy that is
+missing or moved. `make drawn` runs `python -m sevstack.drawn` on each built cell. It takes
+the cell's description from the generator's `describe()`, which places the primitives without drawing
+them, and reads the GDS with klayout.db.
+
+- The channels of the array (Activ and GatPoly) must each be a W by L box of the stack, at a column
+  of the array's pitch, and drawn by the kit segment cell of the description.
+- The rows are the heights that hold the most segments. A segment at any other height is reported as
+  off the rows.
+- Every place of the description, dummies included, must hold a segment. A missing one is named by
+  its row and end (`row 1 of 13, left end: the dummy is missing`) or by its row and column.
+- A channel outside every array of the description is reported too.
+
+A GDS that is missing, cannot be read or lacks the top cell stops the check with an error. The
+fault dummy_removed of `signoff/gmcell.toml` deletes one dummy and must fail it.
