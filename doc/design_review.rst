@@ -134,6 +134,15 @@ A second review of the plan raised three more cases, found by reading and not si
      - Not built yet (sevstack:gmcell_enb_port).
      - gmcell brings out enb as an output in its port table, symbol, LEF and model, and every gm_triode that shares vc and vb connects to it.
 
+Damage to the built m1_pair
+---------------------------
+
+A seeded draw of 36 random damages of nine kinds on the built m1_pair GDS (seed 20261222) went through ``signoff run signoff/gmcell.toml --only drc,lvs``, and DRC or LVS caught 35 of them. The one that passed both was a deleted row-end dummy. signoff drops shorted dummies from both sides before it compares, so its LVS still matched 130 devices while the layout held 129. The segment beside the hole loses the neighbour that the dummy gives it, so the pair is no longer matched as designed.
+
+``make drawn`` now holds every segment and dummy of the built GDS against the cell's description and names the row and end of a missing one. The fault dummy_removed deletes the left dummy of the bottom row and must fail it in every signoff run. The draw of 36 was not repeated with the new check.
+
+The same review found that the ring_removed fault also deleted the gate contacts of every segment. It now deletes only the ring's tie diffusion and the contacts on it, and still fails rule LU.a. Five inputs that the library accepted are now refused with a KitError before any PCell is drawn: a kit that is no name, a ring given by the name of its kind, a repeated port, a stack name that is no single netlist word, and a ring that does not suit its array (an n-well tie ring around NMOS, or a p-tap ring around PMOS). tests/test_inputs.py holds one case for each.
+
 Measured CI times
 -----------------
 

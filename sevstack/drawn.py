@@ -127,13 +127,14 @@ def check_array(layout, top, child_name, primitive):
 
 def check(tiler, path):
     """Problems of the GDS at path against the description in tiler (placed, not routed)."""
-    arrays = [(index, primitive) for index, primitive in enumerate(tiler.primitives)
-              if isinstance(primitive, ArrayPrimitive)]
-    if not arrays:
+    if not tiler.primitives:
         raise KitError(f'{tiler.name} places no array, so there is nothing to check')
+    for primitive in tiler.primitives:
+        if not isinstance(primitive, ArrayPrimitive):
+            raise KitError(f'the check of drawn segments knows no primitive {primitive!r}')
     layout, top = read(path, tiler.name)
     problems, claimed = [], db.Region()
-    for index, primitive in arrays:
+    for index, primitive in enumerate(tiler.primitives):
         found, gates_in_top = check_array(layout, top, f'{tiler.name}_{index}', primitive)
         problems += found
         claimed += gates_in_top

@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from sevstack import KitError, Stack, drawn, pcell
+from sevstack import KitError, Stack, Tiler, drawn, pcell
 
 ARRAY = 'm1_pair_0'
+GENERATOR = Path(__file__).resolve().parents[1] / 'design' / 'gmcell' / 'm1_pair.py'
 
 
 @pytest.fixture(scope='module')
@@ -49,7 +52,7 @@ def test_built_m1_pair_passes(described, m1_gds):
 
 
 def test_command_line(m1_gds, capsys):
-    assert drawn.main(['design/gmcell/m1_pair.py', str(m1_gds)]) == 0
+    assert drawn.main([str(GENERATOR), str(m1_gds)]) == 0
     assert 'holds the 130 segments and dummies of m1_pair' in capsys.readouterr().out
 
 
@@ -171,3 +174,12 @@ def test_generator_without_describe(m1_gds, tmp_path, capsys):
     assert drawn.main([str(generator), str(m1_gds)]) == 1
     assert 'has no describe()' in capsys.readouterr().out
     assert drawn.main([str(tmp_path / 'absent.py'), str(m1_gds)]) == 1
+
+
+def test_description_without_arrays(m1_gds):
+    with pytest.raises(KitError, match='places no array'):
+        drawn.check(Tiler('m1_pair'), m1_gds)
+    tiler = Tiler('m1_pair')
+    tiler.primitives.append(object())
+    with pytest.raises(KitError, match='knows no primitive'):
+        drawn.check(tiler, m1_gds)
