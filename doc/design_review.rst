@@ -141,6 +141,12 @@ A seeded draw of 36 random damages of nine kinds on the built m1_pair GDS (seed 
 
 ``make drawn`` now holds every segment and dummy of the built GDS against the cell's description and names the row and end of a missing one. The fault dummy_removed deletes the left dummy of the bottom row and must fail it in every signoff run. The draw of 36 was not repeated with the new check.
 
+We ran a second draw of our own, 40 damages of ten kinds (seed 4242, four of each kind), through ``signoff run signoff/gmcell.toml --only drc,lvs`` and ``make drawn``. The kinds were a deleted or moved segment, a deleted, moved, grown or re-layered shape, an added Metal1 or Metal2 box, a deleted or moved port label, a dummy turned or mirrored in place, and a deleted ring or dummy-tie contact. DRC caught 12, LVS 18 and ``make drawn`` 8, and 26 in all. LVS hung on one moved segment (draw 7), which DRC and ``make drawn`` had already failed. Of the 14 that passed, four were dummies turned or mirrored in place. The kit cell is symmetric in active and poly, so nothing moved but the orientation, and ``make drawn`` now refuses a segment that is not turned by 90 degrees without a mirror. Those four GDS files fail it, and tests/test_drawn.py holds the case. The others were judged by reading the change of merged geometry:
+
+- A Metal1 plate of 2.8 by 1.35 um added on one gate pad lies over the channel of one M1A segment. It changes no net, but it makes one of the 52 segments of a side differ from the others. No check of the project sees metal over a channel, and this stays open.
+- A port label moved out of its pin box but still on the same net (vdd_gm) passes LVS and the lef item of signoff. It is a fault of the port view only.
+- The rest change nothing of weight: a via pad under a wider column, an added box or grown track on one net, a poly pad grown into the kit poly, and one of the 964 ring contacts.
+
 The same review found that the ring_removed fault also deleted the gate contacts of every segment. It now deletes only the ring's tie diffusion and the contacts on it, and still fails rule LU.a. Five inputs that the library accepted are now refused with a KitError before any PCell is drawn: a kit that is no name, a ring given by the name of its kind, a repeated port, a stack name that is no single netlist word, and a ring that does not suit its array (an n-well tie ring around NMOS, or a p-tap ring around PMOS). tests/test_inputs.py holds one case for each.
 
 Measured CI times

@@ -12,6 +12,7 @@ from . import pcell
 from .kit import KitError
 from .pair import ArrayPrimitive
 from .route import ACTIV, GATPOLY
+from .stack import SEGMENT_TURN
 
 
 def _um(value):
@@ -83,7 +84,8 @@ def check_array(layout, top, child_name, primitive):
         for instance in child.each_inst():
             if instance.cell_index == segment.cell_index():
                 for trans in instance.cell_inst.each_cplx_trans():
-                    proper += own.transformed(trans)
+                    if trans.angle == SEGMENT_TURN and not trans.is_mirror() and trans.mag == 1:
+                        proper += own.transformed(trans)
 
     # GATES ON THE GRID
     heights, placed = [], []
@@ -99,7 +101,8 @@ def check_array(layout, top, child_name, primitive):
             problems.append(f'{title}: a segment at {at} is off the {columns} columns of the array')
             continue
         if not (db.Region(box) - proper).is_empty():
-            problems.append(f'{title}: the segment at {at} is not drawn by the kit cell {segment_name}')
+            problems.append(f'{title}: the segment at {at} is not drawn by the kit cell {segment_name} '
+                            f'turned by {SEGMENT_TURN} degrees')
         heights.append(box.bottom)
         placed.append((box.bottom, column))
 

@@ -26,6 +26,7 @@ PAIR_MIN_L = 1300        # both gate pads of a pair inside the poly
 GATE_COLUMN = 400        # Metal3 column that joins the gate lines
 LATCHUP_MARGIN = 500
 GATE_PAD_HEIGHT = 340    # Metal1 on a gate contact, tall enough for M1.d
+SEGMENT_TURN = 90        # degrees; the channel runs up from the source contact
 
 
 @dataclass
@@ -191,7 +192,7 @@ class SegmentArray:
         pads = {}
         for row, bottom in enumerate(bottoms):
             for column in range(self.columns):
-                trans = db.Trans(1, False, column * self.pitch + self.stack.w_nm, bottom)
+                trans = db.Trans(SEGMENT_TURN // 90, False, column * self.pitch + self.stack.w_nm, bottom)
                 cell.insert(db.CellInstArray(segment.cell_index(), trans))
                 pads[(row, column)] = self._gate_pad(drawing, row, column, bottom)
 

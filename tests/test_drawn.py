@@ -121,7 +121,7 @@ def test_moved_dummy_in_outer_row(described, m1_gds, tmp_path, row, dy):
 # OTHER SEGMENT CELLS
 @pytest.mark.parametrize('device, w, match', [
     ('sg13_hv_pmos', 1.205, 'a gate of 1.205 by 9.6 um'),
-    ('sg13_hv_nmos', 1.2, 'not drawn by the kit cell pmosHV_w1200_l9600'),
+    ('sg13_hv_nmos', 1.2, 'not drawn by the kit cell pmosHV_w1200_l9600 turned by 90 degrees'),
 ], ids=['w-plus-5nm', 'nmos'])
 def test_dummy_of_another_cell(described, m1_gds, tmp_path, device, w, match):
     stack = Stack(device, w=w, l_total=9.6, segments=1)
@@ -183,3 +183,18 @@ def test_description_without_arrays(m1_gds):
     tiler.primitives.append(object())
     with pytest.raises(KitError, match='knows no primitive'):
         drawn.check(tiler, m1_gds)
+
+
+# TURNED DUMMIES
+# The kit cell is symmetric in active and poly, so a dummy turned about its
+# centre keeps its channel in place and only its orientation shows.
+@pytest.mark.parametrize('turn', [db.Trans.R180, db.Trans.M0, db.Trans.M90], ids=['r180', 'm0', 'm90'])
+def test_turned_dummy(described, m1_gds, tmp_path, turn):
+    def swap(layout):
+        dummy = row_ends(layout, 'right')[4]
+        centre = dummy.bbox().center()
+        turned = db.Trans(db.Vector(centre)) * db.Trans(turn) * db.Trans(-db.Vector(centre)) * dummy.trans
+        layout.cell(ARRAY).insert(db.CellInstArray(dummy.cell_index, turned))
+        dummy.delete()
+    problems = problems_of(described, m1_gds, tmp_path, swap)
+    assert len(problems) == 1 and 'turned by 90 degrees' in problems[0], problems

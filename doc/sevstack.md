@@ -70,7 +70,9 @@ the cell's description from the generator's `describe()`, which places the primi
 them, and reads the GDS with klayout.db.
 
 - The channels of the array (Activ and GatPoly) must each be a W by L box of the stack, at a column
-  of the array's pitch, and drawn by the kit segment cell of the description.
+  of the array's pitch, and drawn by the kit segment cell of the description, turned by 90 degrees
+  and not mirrored. The kit cell is symmetric in active and poly, so only the orientation shows a
+  dummy that is turned or mirrored in place.
 - The rows are the heights that hold the most segments. A segment at any other height is reported as
   off the rows.
 - Every place of the description, dummies included, must hold a segment. A missing one is named by
