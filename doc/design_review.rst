@@ -161,10 +161,12 @@ CI must end within 60 minutes on a 2-core machine. The times below come from ``.
    * - Step
      - Time on 2 cores
    * - make gmcell, with the Python environment set up from PyPI
-     - 18 s
-   * - make test
-     - 13 s
-   * - make signoff (DRC, LVS, extraction, LEF and three faults of m1_pair)
+     - 16 s
+   * - make test (83 cases)
+     - 19 s
+   * - make drawn on m1_pair
+     - under 1 s
+   * - make signoff (DRC, LVS, extraction, LEF and four faults of m1_pair)
      - 25 s
    * - the whole of .ci/run, with its system packages
-     - 59 s
+     - 62 s

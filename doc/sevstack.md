@@ -60,7 +60,8 @@ cores (`taskset -c 0,1`) of this machine.
 | PCell calls of one build from an empty cache | 1 |
 | area (signoff figure m1_pair.area_um2) | 4159.3 um2 |
 | make gmcell, Python environment present | 2.2 s |
-| whole signoff run, with the three faults | 23.7 s |
+| whole signoff run, with the four faults | 25 s |
+| make drawn on m1_pair (of which 0.04 s is the check) | 0.3 s |
 
 ## Drawn segments
 
