@@ -151,7 +151,7 @@ def test_missing_gds(described, tmp_path):
 def test_unreadable_gds(described, tmp_path, content):
     path = tmp_path / 'm1_pair.gds'
     path.write_bytes(content)
-    with pytest.raises(KitError):
+    with pytest.raises(KitError, match='is no readable GDS'):
         drawn.check(described, path)
 
 
