@@ -1,4 +1,3 @@
-import importlib.util
 import os
 from contextlib import contextmanager
 from pathlib import Path
@@ -7,18 +6,14 @@ import pytest
 
 os.environ.setdefault('PDK_ROOT', '/opt/pdk')
 
-from sevstack import KitError, pcell, tiler  # noqa: E402
+from sevstack import KitError, drawn, pcell, tiler  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope='session')
 def m1_design():
-    path = ROOT / 'design' / 'gmcell' / 'm1_pair.py'
-    spec = importlib.util.spec_from_file_location('m1_pair', path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return drawn.load_generator(ROOT / 'design' / 'gmcell' / 'm1_pair.py')
 
 
 @pytest.fixture
