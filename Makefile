@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CELLS := m1_pair
 
-.PHONY: gmcell test drawn signoff venv views clean
+.PHONY: gmcell test drawn signoff hand venv views clean
 
 gmcell: venv $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
 
@@ -30,6 +30,11 @@ drawn: | venv
 	@status=0; for cell in $(CELLS); do \
 	    $(PYTHON) -m sevstack.drawn design/gmcell/$$cell.py build/$$cell/$$cell.gds || status=1; \
 	done; exit $$status
+
+# Hand sizing report, from its own ngspice runs under build/hand. It takes a few minutes on
+# eight cores, so CI runs only its tests.
+hand: | venv
+	$(PYTHON) design/gmcell/hand.py --build build/hand --out doc/hand_sizing.md
 
 signoff: gmcell
 	signoff run signoff/gmcell.toml

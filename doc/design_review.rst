@@ -3,7 +3,7 @@ gmcell design review
 
 gmcell is an ultra-low-gm transconductor on IHP SG13G2 whose input pair works in strong-inversion triode, and it is drawn by our library sevstack. This table follows each finding of "Design review of the gmcell plan" to its fix in "gmcell and the sevstack array compiler" and to the test or run that covers it.
 
-Only sevstack and the input pair m1_pair are built so far. m1_pair holds M1A and M1B as 2 x 52 segments of sg13_hv_pmos 1.2 um x 9.6 um in 13 ABBA rows, mirrored to BAAB on alternate rows, with one dummy at each row end and an n-well tie ring on vdd_gm. The run ``signoff run signoff/gmcell.toml --only drc,lvs,lef,pex`` of 2026-12-22 found m1_pair DRC clean, and LVS matched its 130 devices and 5 ports.
+Only sevstack and the input pair m1_pair are built so far, and the block is sized by hand in "Hand sizing of gmcell", which ``make hand`` wrote on 2026-12-22 from its own ngspice runs. m1_pair holds M1A and M1B as 2 x 52 segments of sg13_hv_pmos 1.2 um x 10 um in 13 ABBA rows, mirrored to BAAB on alternate rows, with one dummy at each row end and an n-well tie ring on vdd_gm. The run ``signoff run signoff/gmcell.toml --only drc,lvs,lef,pex`` of 2026-12-22 found m1_pair DRC clean, and LVS matched its 130 devices and 5 ports.
 
 Findings
 --------
@@ -21,7 +21,7 @@ Findings
      - A minimum sg13_hv inverter and 0.1 pF of switch gates charged in 1 ns draw tens to hundreds of uA at the enable edge.
      - Blocks boost_current at every corner, worst at ff_0.
      - The enable stage, the switches and the boost share one 2 uA budget at ff_0, built from long current-starved devices with a stated 1 us en edge.
-     - Not covered yet: gm_bias and the startup bench are not built (gmcell:spec:boost_current).
+     - Hand sizing, section "VB, VC and the enable path": the enable inverter of four 0.3/10 um segments a side draws 248 nA at its crossover at ff_0 and 407 nA at a 1 us edge without load. Not covered yet: the switches, the boost and the startup bench are not built (gmcell:spec:boost_current).
    * - R2. The first enable edge can never settle.
      - With one final value taken at the end of the run, VC is pulled to vdd between the edges and the first edge never settles.
      - Blocks vc_settle.
@@ -41,17 +41,17 @@ Findings
      - About 9 pF on VB driven by a diode of 8.3 nS gives a time constant near 1.1 ms and about 7 ms of settling from 0.5 V.
      - Lesser now, and blocks vc_settle if the boost leaves VB far off.
      - The boost pre-charges VB to within tens of mV, and the hand sizing reports the VB time constant at the lowest-IB corner.
-     - Not covered yet: the hand sizing is not built (sevstack:hand_sizing).
+     - Hand sizing, section "VB, VC and the enable path": at ss_70 and 10 mV, IB is 187 pA, VB carries 18 pF on 6.7 nS and tau is 2.7 ms (a 1 % current step gives 2.7 ms). Settling to 1 mV takes about 15 ms from vss and 9.2 ms from 30 mV below, so the larger M5 of R6 leaves the boost little room. Not covered yet: the boost and the startup bench are not built (gmcell:spec:vc_settle).
    * - R6. The servo input pair spends the mismatch budget.
      - The servo input pair alone gives 0.44 mV of offset, and the whole replica path gives 0.62 to 0.90 mV against a budget of 0.6 mV.
      - Blocks mismatch_gm_ratio.
      - The offset budget is a root-sum-square of at most 0.4 mV over the replica path, which puts each servo input device at about 1,600 um2 or more.
-     - Not covered yet: the hand sizing and the Monte Carlo are not built (sevstack:hand_sizing, sevstack:monte_carlo).
+     - Hand sizing, section "Offset of the replica path": 0.375 mV one sigma with servo inputs of 3,200 um2 each and M5 of 3,200 um2, and 40 core samples give 0.21 mV against 0.285 mV by hand for the M2 and M5 terms. The servo is not simulated yet (sevstack:gm_bias, sevstack:monte_carlo).
    * - R7. The gm_ratio window narrows at a high ratio.
      - At the corner with a ratio of 5.23 the row's maximum of 6 is crossed at an error of only -1.55 mV, and mismatch is sampled only at tt_27.
      - Blocks gm_ratio on real parts at an extreme corner without showing in CI.
      - The error window is taken from each corner's own ratio, and the crossing study runs the 5.23 corner with the servo offset at -3 sigma.
-     - Not covered yet: the crossing study is not built (sevstack:crossing_study).
+     - Hand sizing, section "Offset of the replica path": the windows of the 14 solved corners, narrowest at ff_70 (1.57 mV), where the systematic error plus 0.5 mV for the servo plus 3 sigma overruns it by 1.9 mV (sevstack:gm_ratio_window). Not covered yet: the crossing study (sevstack:crossing_study).
    * - R8. The area estimate was low.
      - The kit's PCell boxes add up to about 34,000 um2 with rings and the larger servo, above the 30,000 um2 of the area row.
      - Lesser, since area is a stretch row.
@@ -61,7 +61,7 @@ Findings
      - With its source near 2.2 V over a substrate at vss, M3B needs a higher gate, which can push M2B out of saturation at VTUNE = 50 mV.
      - Can block gm_ratio and thd at ss_0.
      - The hand sizing computes the M2B headroom with model values at the output's peak and the worst corner, and the case stays as a row of the crossing study.
-     - Not covered yet: the hand sizing and the crossing study are not built (sevstack:hand_sizing, sevstack:crossing_study).
+     - Hand sizing, section "Headroom of M2B at the output's peak": M3 was widened to 40/2.4 um, and at ss_0, 50 mV and 2.15 V of output the model leaves M2B 176 mV against the 138 mV it needs. The core deck has no operating point at ss_0 (sevstack:hand_core_ss_0), and at ss_27 it gives 217 mV. Not covered yet: the crossing study (sevstack:crossing_study).
    * - R10. LVS keeps the dummies.
      - A row-end dummy that shares diffusion with a stack node is kept by LVS, so a netlist without dummies does not match the layout.
      - Blocks sign-off of the first cell.
@@ -76,12 +76,12 @@ Findings
      - A 2 uA boost on the 6 to 13 pF of VC outruns a comparator biased at 1 nA, so VC reaches vss and takes about 16 ms to recover.
      - Blocks vc_settle.
      - The servo slews VC alone, and the bounded boost acts only on the VB node, clamped at a replica level.
-     - Not covered yet: gm_bias and the startup bench are not built (gmcell:spec:vc_settle).
+     - Hand sizing, section "VB, VC and the enable path": VC needs 2.9 pC to come down from vdd and 26 pC to come back up from vss, 1.4 ms and 13 ms at the servo's 2 nA tail. Not covered yet: gm_bias and the startup bench are not built (gmcell:spec:vc_settle).
    * - R13. Half of 50 segments does not tile.
      - With 50 segments a side the fault's 25 segments make 12.5 ABBA units, so the Pair raises and the fault counts as uncaught.
      - Blocks sign-off, since a named fault stands uncaught.
-     - The M1 count is a multiple of four (52 segments of 9.6 um), m1_pair.build() raises for any other count, and the Pair tiles half of it as 13 ABBA units.
-     - tests/test_pair.py covers the count check. Not covered yet: the gm bench and the hand sizing are not built (sevstack:fault:half_m1_segments, sevstack:hand_sizing).
+     - The M1 count is a multiple of four, m1_pair.build() raises for any other count, and the Pair tiles half of it as 13 ABBA units.
+     - Hand sizing, section "beta1 and gm": 52 segments of 10 um centre gm at 20 mV among the multiples of four, and m1_pair is built so. tests/test_pair.py covers the count check. Not covered yet: the gm bench (sevstack:fault:half_m1_segments).
    * - R14. A final value from the end of the run passes a slow tail.
      - A VC tail of 2 mV with a time constant of 50 ms settles in 1.2 ms against the end value but in 34.7 ms against the true one.
      - vc_settle can pass a cell that misses it.

@@ -120,11 +120,11 @@ def test_moved_dummy_in_outer_row(described, m1_gds, tmp_path, row, dy):
 
 # OTHER SEGMENT CELLS
 @pytest.mark.parametrize('device, w, match', [
-    ('sg13_hv_pmos', 1.205, 'a gate of 1.205 by 9.6 um'),
-    ('sg13_hv_nmos', 1.2, 'not drawn by the kit cell pmosHV_w1200_l9600 turned by 90 degrees'),
+    ('sg13_hv_pmos', 1.205, 'a gate of 1.205 by 10 um'),
+    ('sg13_hv_nmos', 1.2, 'not drawn by the kit cell pmosHV_w1200_l10000 turned by 90 degrees'),
 ], ids=['w-plus-5nm', 'nmos'])
 def test_dummy_of_another_cell(described, m1_gds, tmp_path, device, w, match):
-    stack = Stack(device, w=w, l_total=9.6, segments=1)
+    stack = Stack(device, w=w, l_total=10, segments=1)
     path, name = pcell.segment(stack.spec, stack.w_nm, stack.l_nm)
 
     def swap(layout):

@@ -10,7 +10,7 @@ from sevstack import GuardRing, KitError, Pair, Stack, Tiler, pcell  # noqa: E40
 
 SEGMENTS = 52            # a side; a multiple of four so that half of it still tiles
 W = 1.2
-L_SEGMENT = 9.6
+L_SEGMENT = 10.0
 PORTS = ('vinp', 'vinn', 'd1a', 'd1b', 'vdd_gm')
 DIRECTIONS = {'vinp': 'INPUT', 'vinn': 'INPUT', 'd1a': 'INOUT', 'd1b': 'INOUT', 'vdd_gm': 'POWER'}
 

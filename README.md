@@ -38,6 +38,13 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 stands in `signoff/pending` with its reason, and that list also names every part of the block that is
 not built yet. `.ci/run` runs the whole flow on a clean clone and prints that list at the end.
 
+## Hand sizing
+
+The sizes of gmcell come from `make hand`, which runs design/gmcell/hand.py. It simulates the M1
+segment and stacks, a transconductor core with bench sources (design/gmcell/core.cir), single devices
+and 40 mismatch samples in ngspice, one thread a run, and writes doc/hand_sizing.md. It takes several
+minutes on eight cores, so CI runs only its tests (tests/test_hand.py).
+
 ## Layout of the repository
 
 | folder | contents |

@@ -40,7 +40,7 @@ primitives share.
 
 ## m1_pair
 
-m1_pair holds M1A and M1B, 52 segments of 1.2 um by 9.6 um each, in 13 rows of ABBAABBA and BAABBAAB
+m1_pair holds M1A and M1B, 52 segments of 1.2 um by 10 um each, in 13 rows of ABBAABBA and BAABBAAB
 with a dummy at each end, inside an n-well tie ring on vdd_gm.
 
 | port | layer | description |
