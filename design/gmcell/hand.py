@@ -456,7 +456,6 @@ class Characterisation:
     unit: dict             # tune -> drain current over the gate sweep
     stacks: dict           # (count, tune) -> drain current
     slope_factor: float
-    weak_current: float
     m3_gate: np.ndarray
     m3_sources: np.ndarray
     m3_current: np.ndarray  # [source, gate]
@@ -536,8 +535,7 @@ def parse_characterisation(corner, folder, m3_folder, columns):
     m3 = read_table(m3_folder / 'm3.txt', ['sweep', 'i(vd3)'], len(m3_gate) * len(m3_sources))
     m3_current = -m3[:, 1].reshape(len(m3_sources), len(m3_gate))
     m3_current = np.maximum.accumulate(np.maximum(m3_current, 1e-18), axis=1)
-    return Characterisation(corner, gate, unit, stacks, slope_factor, float(current[index]),
-                            m3_gate, m3_sources, m3_current)
+    return Characterisation(corner, gate, unit, stacks, slope_factor, m3_gate, m3_sources, m3_current)
 
 
 # CHOICE OF VAGND AND N
@@ -1092,8 +1090,6 @@ def analyse(result):
 
     # beta1 and gm
     gm20 = {c.name: chars[c.name].gm(count, VTUNES[1], vagnd) for c in corners}
-    figures['gm20_low'] = worst(gm20)
-    figures['gm20_high'] = worst(gm20, lowest=False)
 
     # onset
     onset = {}
@@ -1111,7 +1107,6 @@ def analyse(result):
     idd_hand = {c.name: 2 * chars[c.name].current(count, VTUNES[2], vagnd) for c in corners}
     solved = [c for c in corners if c.name in cores]
     idd_core = {c.name: cores[c.name].idd[VTUNES[2]] for c in solved if VTUNES[2] in cores[c.name].idd}
-    figures['idd_worst'] = worst(idd_core, lowest=False)
 
     # headroom
     heads = []
