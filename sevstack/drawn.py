@@ -135,6 +135,7 @@ def check(tiler, path):
     for primitive in tiler.primitives:
         if not isinstance(primitive, ArrayPrimitive):
             raise KitError(f'the check of drawn segments knows no primitive {primitive!r}')
+        primitive.check_drawable()
     layout, top = read(path, tiler.name)
     problems, claimed = [], db.Region()
     for index, primitive in enumerate(tiler.primitives):

@@ -2,6 +2,7 @@
 
 import json
 import math
+import numbers
 import os
 import re
 from dataclasses import dataclass
@@ -122,6 +123,13 @@ def check_name(value, what):
     if not isinstance(value, str) or not SAFE_NAME.fullmatch(value):
         raise KitError(f'{what} {value!r} must begin with a letter and hold only letters, digits and underscores')
     return value
+
+
+def check_count(value, what):
+    """A whole number of at least 1, such as a count of strings or units."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise KitError(f'{what} must be a whole number of at least 1, not {value!r}')
+    return int(value)
 
 
 def to_nm(value, what):

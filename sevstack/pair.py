@@ -1,6 +1,7 @@
 """Interdigitated pairs of stacks, and a stack placed on its own."""
 
-from .kit import KitError, check_name
+from . import netlist
+from .kit import KitError, check_count, check_name
 from .netlist import Instance
 from .ring import RING_WIDTH, SURROUNDS, WELL_MARGIN, GuardRing
 from .route import METAL1, METAL2, METAL3, Drawing
@@ -15,7 +16,7 @@ ARRAY_TYPES = {'p': 'PMOS', 'n': 'NMOS'}
 class ArrayPrimitive:
     """Rows of segments of one or two stacks, optionally inside a guard ring."""
 
-    def __init__(self, stack, names, dummies, ring, nets):
+    def __init__(self, stack, names, dummies, ring, nets, parallel=1):
         if not isinstance(stack, Stack):
             raise KitError(f'expected a Stack, not {stack!r}')
         if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
@@ -27,6 +28,10 @@ class ArrayPrimitive:
                            f'arrays, not around the {stack.device} stack {stack.name}')
         if dummies and ring is None:
             raise KitError('dummies are tied to the guard ring, so a ring is needed')
+        self.parallel = check_count(parallel, 'parallel')
+        if dummies and self.parallel > 1:
+            raise KitError(f'the row-end dummies of {self.parallel} parallel strings come with their drawing, '
+                           f'which is not built yet, so dummies must be 0, not {dummies}')
         self.stack = stack
         self.names = [check_name(name, 'stack name') for name in names]
         self.dummies = dummies
@@ -63,18 +68,26 @@ class ArrayPrimitive:
         stack = self.stack
         devices = []
         for name in self.names:
-            nets = self.nets[name]
-            count = stack.segments
-            inner = [f'{name}_n{index}' for index in range(1, count)]
-            chain = [nets['s']] + inner + [nets['d']]
-            for index in range(count):
-                devices.append(Instance(f'{name}_{index + 1}', stack.device, stack.w_nm, stack.l_nm,
-                                      {'d': chain[index + 1], 'g': nets['g'], 's': chain[index], 'b': nets['b']}))
-        tie = self.ring.net if self.ring is not None else None
-        for index in range(2 * self.dummies * len(self.plan())):
-            devices.append(Instance(f'{stack.name}_dummy{index + 1}', stack.device, stack.w_nm, stack.l_nm,
-                                  {'d': tie, 'g': tie, 's': tie, 'b': tie}))
+            devices += netlist.strings(stack, name, self.nets[name], self.parallel)
+        if self.dummies:
+            tie = self.ring.net
+            for index in range(2 * self.dummies * len(self.plan())):
+                devices.append(Instance(f'{stack.name}_dummy{index + 1}', stack.device, stack.w_nm, stack.l_nm,
+                                        {'d': tie, 'g': tie, 's': tie, 'b': tie}))
         return devices
+
+    def given_nets(self):
+        self.check_nets()
+        nets = {net for terminals in self.nets.values() for net in terminals.values()}
+        return nets | ({self.ring.net} if self.ring is not None else set())
+
+    def inner_nets(self):
+        return {net for name in self.names for net in netlist.inner_nets(name, self.stack.segments, self.parallel)}
+
+    def check_drawable(self):
+        if self.parallel > 1:
+            raise KitError(f'the drawing of parallel strings is not built yet, so the {self.parallel} strings '
+                           f'of {"/".join(self.names)} can be netlisted but not routed')
 
     def array(self):
         rows = self.plan()
@@ -94,6 +107,7 @@ class ArrayPrimitive:
     def draw(self, layout, cell):
         """Draw into cell; returns the port shapes {net: (layer, box)} and the drawing, and sets bbox."""
         self.check_nets()
+        self.check_drawable()
         array = self.array()
         labels = self.labels()
         width = array.width
@@ -187,15 +201,18 @@ class Pair(ArrayPrimitive):
 
 
 class Single(ArrayPrimitive):
-    """One stack on its own, in as few rows as rule LU.a allows."""
+    """One stack on its own, in as few rows as rule LU.a allows, or as parallel strings of it."""
 
-    def __init__(self, stack, dummies=0, ring=None, nets=None):
-        super().__init__(stack, [stack.name], dummies, ring, {stack.name: nets} if nets else None)
+    def __init__(self, stack, dummies=0, ring=None, nets=None, parallel=1):
+        if not isinstance(stack, Stack):
+            raise KitError(f'expected a Stack, not {stack!r}')
+        super().__init__(stack, [stack.name], dummies, ring, {stack.name: nets} if nets else None, parallel)
 
     def labels(self):
         return ['A']
 
     def plan(self):
+        self.check_drawable()
         if self.rows is None:
             most = max(1, self.max_row_segments())
             per_row = max(k for k in range(1, min(most, self.stack.segments) + 1) if self.stack.segments % k == 0)

@@ -1,4 +1,8 @@
+import math
 import os
+import re
+import shutil
+import subprocess
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -7,6 +11,7 @@ import pytest
 os.environ.setdefault('PDK_ROOT', '/opt/pdk')
 
 from sevstack import KitError, drawn, pcell, tiler  # noqa: E402
+from sevstack import kit as kitmod  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -36,3 +41,41 @@ def refused(build):
         assert pcell.CALLS[calls:] == []
         assert sorted(set(build.parent.rglob('*')) - before) == []
     return expect
+
+
+@pytest.fixture
+def ngspice(tmp_path):
+    """Runs a deck of tests/cases in its own folder, on one thread, and reads the values it prints."""
+    def run(deck, files, names):
+        kit = kitmod.load()
+        folder = tmp_path / 'ngspice'
+        home = folder / 'home'
+        home.mkdir(parents=True)
+        shutil.copy(kit.root / 'libs.tech' / 'ngspice' / '.spiceinit', folder / '.spiceinit')
+        shutil.copy(ROOT / 'tests' / 'cases' / deck, folder / 'deck.cir')
+        for name, text in files.items():
+            (folder / name).write_text(text)
+        environment = {
+            'PATH': os.environ.get('PATH', '/usr/bin:/bin'),
+            'HOME': str(home),
+            'PDK_ROOT': str(kit.root.parent),
+            'PDK': kit.name,
+            'OMP_NUM_THREADS': '1',
+        }
+        result = subprocess.run(['ngspice', '-b', 'deck.cir'], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+        log = f'ngspice stdout:\n{result.stdout}\nngspice stderr:\n{result.stderr}'
+        assert result.returncode == 0, f'ngspice exited with {result.returncode}\n{log}'
+
+        # print writes "i(vout) = -3.04368e-08", once for one op
+        values = {}
+        for name in names:
+            matches = re.findall(rf'^{re.escape(name)}\s*=\s*(\S+)\s*$', result.stdout, re.MULTILINE)
+            assert len(matches) == 1, f'expected one line for {name}, found {len(matches)}\n{log}'
+            try:
+                values[name] = float(matches[0])
+            except ValueError:
+                pytest.fail(f'{name} = {matches[0]!r} is no number\n{log}')
+            assert math.isfinite(values[name]), f'{name} = {values[name]}\n{log}'
+        return values, log
+    return run
