@@ -35,8 +35,8 @@ bottom and the drain contact at the top. They stand side by side in rows at a pi
 - The stack ends leave along the bottom or top channel. An end on the ring net drops onto the ring,
   and any other end runs to the cell edge, where its port is labelled.
 
-The routing between placed primitives is not built yet, so the Tiler refuses a net that two
-primitives share.
+The routing between placed primitives is not built yet, so route() refuses a net that two primitives
+share. The netlist does not need that routing (see Netlist before routing).
 
 ## m1_pair
 
@@ -82,3 +82,88 @@ them, and reads the GDS with klayout.db.
 
 A GDS that is missing, cannot be read or lacks the top cell stops the check with an error. The
 fault dummy_removed of `signoff/gmcell.toml` deletes one dummy and must fail it.
+
+## Parallel strings
+
+A device of gmcell is often built as parallel strings of series segments, for example 4 strings of 8
+segments of 10 by 10 um nmos. `Single(stack, dummies=0, ring=None, nets=None, parallel=1)` writes
+`parallel` strings of the stack's segments, with gate, bulk and both ends in common. Every segment is
+its own kit device, as LVS sees it, and m= is never written.
+
+| strings | device | inner net |
+|---|---|---|
+| one (parallel = 1) | M5A_3 | M5A_n3 |
+| string 2 of several | M5A_s2_3 | M5A_s2_n3 |
+
+With parallel = 1 the netlist is the one of a plain Single, so views/m1_pair.spice is unchanged.
+parallel must be a whole number of at least 1.
+
+The drawing of parallel strings is not built yet. route() and the drawn check refuse a Single with
+parallel above 1, and its dummies must be 0, because the row-end dummies come with the drawing.
+
+## Mirror
+
+`Mirror(unit, ratio, *, gate, source, bulk, parallel=1, drains=None)` holds two or more stacks of one
+unit with a common gate, source and bulk, each with its own drain. Each stack holds ratio x parallel
+strings of the unit's series segments.
+
+```python
+unit = Stack('sg13_hv_nmos', w=10, l_total=80, segments=8, name='M5')
+mirror = Mirror(unit, ratio={'M4G': 3, 'M5G': 2}, parallel=2, gate='vb', source='vss', bulk='vss')
+mirror.connect('M4G', d='vb')
+mirror.connect('M5G', d='g3g')
+```
+
+Here M4G holds 6 strings and M5G 4 strings of 8 segments, 80 devices in all. The stacks take the names
+of the ratio, and the unit's own name is not used. Drains can also be given at once as
+`drains={'M4G': 'vb', 'M5G': 'g3g'}`.
+
+- Every ratio and parallel must be a whole number of at least 1.
+- A mirror of one stack is refused, because that is a Single with parallel.
+- connect() takes only the drain. A stack without a drain is refused when the netlist is written.
+
+The drawing of a Mirror is not built yet, so Mirror.draw() and route() refuse it.
+
+tests/test_mirror.py runs a 1:3 mirror of 2 strings of 2 segments a unit in ngspice
+(tests/cases/mirror_ratio.cir), with 10 nA into the diode-connected input and 1.65 V on the output,
+at tt and 27 C. The test allows 5 % on the ratio.
+
+| unit segment | input voltage | output / input |
+|---|---|---|
+| 1 by 5 um (the test) | 0.53 V | 3.04 |
+| 1 by 2 um | 0.51 V | 3.12 |
+
+## Subcells
+
+A Tiler can place another Tiler as an instance, `Subcell(cell, name, /, **nets)`:
+
+```python
+top.place(Subcell(gm_triode, 'xtriode', vinp='vinp', vinn='vinn', vss='vss'))
+```
+
+Every port of the child must be given a net, and a missing or unknown port is refused by name. The
+netlist of the parent holds the .subckt of every cell below it first, each once and children before
+parents, and then its own. The instance is written as `Xxtriode vinp vinn vss gm_triode`, with the
+nets in the child's port order. The parent's check counts every port of an instance as a terminal, and
+every child is checked as well. A cell that holds itself, or two different cells of one name, are
+refused.
+
+Placing subcells in a drawing is not built yet, so route() refuses a Tiler that holds one.
+tests/test_subcell.py runs a buffer of two inverter instances in ngspice
+(tests/cases/buffer_hierarchy.cir), once with the input low and once high, and checks the output level
+of both inverters.
+
+## Netlist before routing
+
+The netlist comes from the description, so write_spice() works on a Tiler that is not routed. It runs
+check(), which route() runs as well, on the cell and on every cell below it:
+
+- something is placed,
+- every port is on a net of the cell,
+- every net reaches at least two terminals or is a port,
+- no two instances share a name, with case ignored,
+- no given net or port has the name of an inner net of a stack (such as M5A_n3), which would join them.
+
+Only route() refuses a net shared between two primitives, because the routing between primitives is not
+built yet. write_gds() and write_lef() still need route(), and placing another primitive after route()
+means that the cell must be routed again.
