@@ -3,10 +3,12 @@ PYTHON := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 
 CELLS := m1_pair
+NETLISTS := gm_triode gm_bias gmcell
+GENERATORS := $(wildcard design/gmcell/*.py) $(wildcard sevstack/*.py)
 
-.PHONY: gmcell test drawn signoff hand venv views clean
+.PHONY: gmcell test drawn signoff hand optable venv views clean
 
-gmcell: venv $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
+gmcell: venv $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) $(foreach cell,$(NETLISTS),build/$(cell)/$(cell).spice)
 
 venv: $(VENV)/.ready
 
@@ -18,8 +20,13 @@ $(VENV)/.ready: requirements.txt
 build/m1_pair/m1_pair.gds: design/gmcell/m1_pair.py $(wildcard sevstack/*.py) | venv
 	$(PYTHON) design/gmcell/m1_pair.py --out build/m1_pair
 
+# Schematic netlists, written from the descriptions before any layout exists
+$(foreach cell,$(NETLISTS),build/$(cell)/$(cell).spice): build/%.spice: $(GENERATORS) | venv
+	$(PYTHON) design/gmcell/$(notdir $*).py --out $(dir $@)
+
 views: gmcell
 	cp build/m1_pair/m1_pair.spice build/m1_pair/m1_pair.lef views/
+	cp $(foreach cell,$(NETLISTS),build/$(cell)/$(cell).spice) views/
 
 test: | venv
 	$(PYTHON) -m pytest -q tests
@@ -35,6 +42,15 @@ drawn: | venv
 # eight cores, so CI runs only its tests.
 hand: | venv
 	$(PYTHON) design/gmcell/hand.py --build build/hand --out doc/hand_sizing.md
+
+# Operating point of every device at tt_27 and VTUNE = 20 mV, for the device table of doc/gmcell.md
+optable: build/gmcell/gmcell.spice
+	mkdir -p build/optable
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/optable/
+	{ echo '* device table of gmcell at tt_27'; echo '.lib cornerMOShv.lib mos_tt'; echo '.temp 27'; \
+	  echo '.include ../gmcell/gmcell.spice'; tail -n +2 design/gmcell/optable.cir; } > build/optable/deck.cir
+	cd build/optable && HOME=$$PWD PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.cir > ngspice.log 2>&1
+	sed -n '/^device /,/^Note/p' build/optable/ngspice.log | grep -v '^Note' | tee build/optable/optable.txt
 
 signoff: gmcell
 	signoff run signoff/gmcell.toml

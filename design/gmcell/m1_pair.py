@@ -15,15 +15,22 @@ PORTS = ('vinp', 'vinn', 'd1a', 'd1b', 'vdd_gm')
 DIRECTIONS = {'vinp': 'INPUT', 'vinn': 'INPUT', 'd1a': 'INOUT', 'd1b': 'INOUT', 'vdd_gm': 'POWER'}
 
 
-def describe(segments=SEGMENTS):
+def m1_stack(segments=SEGMENTS, name='M1'):
+    return Stack('sg13_hv_pmos', w=W, l_total=round(L_SEGMENT * segments, 3), segments=segments, name=name)
+
+
+def input_pair(segments=SEGMENTS):
     if isinstance(segments, bool) or not isinstance(segments, int) or segments % 4:
         raise KitError(f'm1_pair needs a segment count that is a multiple of four, not {segments!r}')
-    m1 = Stack('sg13_hv_pmos', w=W, l_total=round(L_SEGMENT * segments, 3), segments=segments, name='M1')
-    pair = Pair(m1, pattern='ABBA', dummies=1, ring=GuardRing('nwell_tie', net='vdd_gm'))
+    pair = Pair(m1_stack(segments), pattern='ABBA', dummies=1, ring=GuardRing('nwell_tie', net='vdd_gm'))
     pair.connect('M1A', s='vdd_gm', g='vinp', d='d1a', b='vdd_gm')
     pair.connect('M1B', s='vdd_gm', g='vinn', d='d1b', b='vdd_gm')
+    return pair
+
+
+def describe(segments=SEGMENTS):
     return Tiler('m1_pair', ports=PORTS, directions=DIRECTIONS,
-                 generator='design/gmcell/m1_pair.py').place(pair)
+                 generator='design/gmcell/m1_pair.py').place(input_pair(segments))
 
 
 def build(segments=SEGMENTS):

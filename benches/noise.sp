@@ -1,0 +1,35 @@
+* noise bench of gmcell: .noise of the unity-gain integrator loop with 60 pF at VTUNE = 20 mV
+.param agnd=2.05
+
+* KLU finds the operating point at every corner. With the default solver it takes minutes at
+* ss_0, nearly all of it in the factorisation.
+.option klu
+
+* SUPPLIES AND BIAS
+vgm vdd_gm 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vag vagnd 0 {agnd}
+vtune vtune 0 {vdd - 20m}
+ven en 0 {vdd}
+
+* INTEGRATOR LOOP
+* The output feeds back to vinn, so the loop is a unity-gain low pass at gm / (2 pi 60 pF), near
+* 5 Hz, and the output noise divided by its gain from vinp is the transconductor's input noise.
+vsig vinp 0 dc {agnd} ac 1
+cint iout 0 60p
+
+xdut vinp iout iout vagnd vtune en enb vc vb vdd_gm vdd_bias 0 gmcell
+
+.nodeset v(vc)=2.72 v(vb)=0.37 v(iout)=2.05 v(xdut.xbias.d1g)=3.28 v(xdut.xbias.g3g)=0.77
++ v(xdut.xbias.tail)=2.32 v(xdut.xbias.pa)=2.61 v(xdut.xbias.pb)=2.61 v(xdut.xbias.na)=0.47
++ v(xdut.xtriode.d1a)=3.28 v(xdut.xtriode.d1b)=3.28 v(xdut.xtriode.g3a)=0.76 v(xdut.xtriode.g3b)=0.76
++ v(xdut.xtriode.s3a)=0.36
+
+.control
+set num_threads=1
+set numdgt=10
+noise v(iout) vsig dec 20 0.1 10
+let vn_rms_uV = noise2.inoise_total * 1e6
+echo "vn_rms_uV = $&vn_rms_uV"
+.endc
+.end
