@@ -20,8 +20,6 @@ def m1_stack(segments=SEGMENTS, name='M1'):
 
 
 def input_pair(segments=SEGMENTS):
-    if isinstance(segments, bool) or not isinstance(segments, int) or segments % 4:
-        raise KitError(f'm1_pair needs a segment count that is a multiple of four, not {segments!r}')
     pair = Pair(m1_stack(segments), pattern='ABBA', dummies=1, ring=GuardRing('nwell_tie', net='vdd_gm'))
     pair.connect('M1A', s='vdd_gm', g='vinp', d='d1a', b='vdd_gm')
     pair.connect('M1B', s='vdd_gm', g='vinn', d='d1b', b='vdd_gm')
@@ -29,6 +27,8 @@ def input_pair(segments=SEGMENTS):
 
 
 def describe(segments=SEGMENTS):
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments % 4:
+        raise KitError(f'm1_pair needs a segment count that is a multiple of four, not {segments!r}')
     return Tiler('m1_pair', ports=PORTS, directions=DIRECTIONS,
                  generator='design/gmcell/m1_pair.py').place(input_pair(segments))
 
