@@ -1,9 +1,8 @@
 * noise bench of gmcell: .noise of the unity-gain integrator loop with 60 pF at VTUNE = 20 mV
 .param agnd=2.05
 
-* KLU finds the operating point at every corner. With the default solver it takes minutes at
-* ss_0, nearly all of it in the factorisation.
-.option klu
+* The noise analysis of ngspice 45 does not run with KLU, so this bench keeps the default
+* solver. It runs at tt_27 only, where that solver finds the operating point in seconds.
 
 * SUPPLIES AND BIAS
 vgm vdd_gm 0 {vdd}

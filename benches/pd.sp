@@ -3,7 +3,8 @@
 
 * With en low nearly every node carries no current, and no operating point is found unless each
 * node has a shunt to ground. The shunts of 1e15 ohm add their own current, about 6 pA at tt_27
-* (from a run at 1e14 ohm), so the figure reads high by that much.
+* (from a run at 1e14 ohm), so the figure reads high by that much. KLU solves it within seconds
+* at 13 of the 15 corners. The default solver needs over seven minutes a corner at 0 C.
 .option klu rshunt=1e15
 
 * SUPPLIES AND BIAS

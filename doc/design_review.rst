@@ -3,7 +3,7 @@ gmcell design review
 
 gmcell is an ultra-low-gm transconductor on IHP SG13G2 whose input pair works in strong-inversion triode, and it is drawn by our library sevstack. This table follows each finding of "Design review of the gmcell plan" to its fix in "gmcell and the sevstack array compiler" and to the test or run that covers it.
 
-Only sevstack and the input pair m1_pair are built so far, and the block is sized by hand in "Hand sizing of gmcell", which ``make hand`` wrote on 2026-12-22 from its own ngspice runs. m1_pair holds M1A and M1B as 2 x 52 segments of sg13_hv_pmos 1.2 um x 10 um in 13 ABBA rows, mirrored to BAAB on alternate rows, with one dummy at each row end and an n-well tie ring on vdd_gm. The run ``signoff run signoff/gmcell.toml --only drc,lvs,lef,pex`` of 2026-12-22 found m1_pair DRC clean, and LVS matched its 130 devices and 5 ports.
+The whole circuit is now netlisted from sevstack descriptions and simulated on the schematic (see "gmcell design note"). Only m1_pair is laid out, and the block is sized by hand in "Hand sizing of gmcell", which ``make hand`` wrote on 2026-12-22 from its own ngspice runs. m1_pair holds M1A and M1B as 2 x 52 segments of sg13_hv_pmos 1.2 um x 10 um in 13 ABBA rows, mirrored to BAAB on alternate rows, with one dummy at each row end and an n-well tie ring on vdd_gm. The run ``signoff run signoff/gmcell.toml --only drc,lvs,lef,pex`` of 2026-12-22 found m1_pair DRC clean, and LVS matched its 130 devices and 5 ports.
 
 Findings
 --------
@@ -46,7 +46,7 @@ Findings
      - The servo input pair alone gives 0.44 mV of offset, and the whole replica path gives 0.62 to 0.90 mV against a budget of 0.6 mV.
      - Blocks mismatch_gm_ratio.
      - The offset budget is a root-sum-square of at most 0.4 mV over the replica path, which puts each servo input device at about 1,600 um2 or more.
-     - Hand sizing, section "Offset of the replica path": 0.375 mV one sigma with servo inputs of 3,200 um2 each and M5 of 3,200 um2, and 40 core samples give 0.21 mV against 0.285 mV by hand for the M2 and M5 terms. The servo is not simulated yet (sevstack:gm_bias, sevstack:monte_carlo).
+     - Hand sizing, section "Offset of the replica path": 0.375 mV one sigma with servo inputs of 3,200 um2 each and M5 of 3,200 um2. The servo is built as a current-mirror OTA with NMOS inputs (doc/gmcell.md, section Servo OTA). Over 40 samples of the gm bench on the schematic the spread of gm at 10 mV is 3.49 %, about 0.35 mV of VSD1, and gm_ratio stays within 4.65 to 5.17 (signoff sim of 2026-12-22). The servo's input common-mode range is least at fs_0, where the inputs keep 327 mV of drain voltage at VTUNE = 10 mV and the tail at ss_0 keeps 2,216 mV at 50 mV (gm bench, figures ms1a_vds_mV and servo_tail_vds_mV). With 4 UT (94 mV at 0 C) needed by each, the range runs from about 1.13 V to 3.52 V, above the supply, to first order. The long Monte Carlo is not built (sevstack:monte_carlo).
    * - R7. The gm_ratio window narrows at a high ratio.
      - At the corner with a ratio of 5.23 the row's maximum of 6 is crossed at an error of only -1.55 mV, and mismatch is sampled only at tt_27.
      - Blocks gm_ratio on real parts at an extreme corner without showing in CI.
@@ -71,7 +71,7 @@ Findings
      - A reference chain built from the tiler's description is halved by the half_m1_segments patch together with M1, so gm_check passes.
      - Lesser, because gm_20mV still catches the patch.
      - The reference chain has a fixed segment count written in the deck and is biased at the probed VSG and VSD of M1A.
-     - Not covered yet: the gm bench is not built (gmcell:spec:gm_check).
+     - benches/gm.sp holds four chains of 52 sg13_hv_pmos 1.2/10 um segments written in the deck. The gm_check item of the schematic passes at every corner (0.13 to 1.94 %). half_m1_segments is run by signoff on the schematic and must fail gm_20mV.
    * - R12. A boost on VC overshoots.
      - A 2 uA boost on the 6 to 13 pF of VC outruns a comparator biased at 1 nA, so VC reaches vss and takes about 16 ms to recover.
      - Blocks vc_settle.
@@ -81,7 +81,7 @@ Findings
      - With 50 segments a side the fault's 25 segments make 12.5 ABBA units, so the Pair raises and the fault counts as uncaught.
      - Blocks sign-off, since a named fault stands uncaught.
      - The M1 count is a multiple of four, m1_pair.build() raises for any other count, and the Pair tiles half of it as 13 ABBA units.
-     - Hand sizing, section "beta1 and gm": 52 segments of 10 um centre gm at 20 mV among the multiples of four, and m1_pair is built so. tests/test_pair.py covers the count check. Not covered yet: the gm bench (sevstack:fault:half_m1_segments).
+     - Hand sizing, section "beta1 and gm": 52 segments of 10 um centre gm at 20 mV among the multiples of four, and m1_pair is built so. tests/test_pair.py covers the count check. The fault half_m1_segments gives gm_triode 26 segments a side and is run by signoff on the schematic (signoff/gmcell.toml).
    * - R14. A final value from the end of the run passes a slow tail.
      - A VC tail of 2 mV with a time constant of 50 ms settles in 1.2 ms against the end value but in 34.7 ms against the true one.
      - vc_settle can pass a cell that misses it.
@@ -91,7 +91,7 @@ Findings
      - With the boost off, an operating point can land where M1G, M2G and the VB diode carry no current, so gm reads 0.
      - Blocks binding rows at any corner where the operating point lands there.
      - A long-channel leaker into the M4G diode node, switched off by a mirror of ID1G, gives a start-up path in DC, and the gm bench prints ID1G.
-     - Not covered yet: gm_bias and the gm bench are not built (sevstack:gm_bias, gmcell:spec:gm_20mV).
+     - gm_bias holds the leaker (doc/gmcell.md, section Start-up leaker). benches/gm.sp prints the current of M1G at 10, 20 and 50 mV from chains set to the bias of M1G, and a current under 0.1 nA ends the run with an error. tests/test_gm_bench.py holds cases at 1.5 and 2.2 mV of VSD on either side of that threshold, each VTUNE alone, and a missing probe.
    * - R16. A boost ended on the servo error stops too early.
      - The servo error closes within microseconds while VB still needs 8 to 9.5 ms to come within 1 mV at VTUNE = 10 mV.
      - Blocks vc_settle at VTUNE = 10 mV.

@@ -1,0 +1,155 @@
+# gmcell design note
+
+gmcell is the triode transconductor of "A simple nA/V CMOS transconductor for ultra-low power
+low-frequency gm-C filters" with its replica bias generator, built from sg13_hv devices at 3.3 V. This
+note covers the schematic, which sevstack writes from the descriptions in design/gmcell/ before any
+layout exists. The layouts of gm_triode, gm_bias and gmcell follow and must match these netlists.
+
+## Circuit
+
+gm_triode holds the input pair M1A/M1B (the m1_pair description, 52 segments of 1.2 um x 10 um a side,
+with its row-end dummies), the drain regulators M2A/M2B, the local-loop devices M3A/M3B, the output
+mirror M4A/M4B and the IB sinks M5A/M5B. Each M1 sits at VSD1 = VTUNE because M2 holds its drain at
+VC + VSG2, and the output carries ID1B - ID1A into iout, so a positive vinp - vinn sources current.
+
+gm_bias holds the replica M1G, M2G and M3G with the gate of M1G on vagnd, and the M4G to M5G mirror of
+B = 1.5 (three units of two strings against two units), so IB = ID1G / 2.5 and VB is the gate of the
+M4G diode. The servo OTA compares the drain of M1G with vtune and drives VC, which closes the loop
+through M2G: a drain of M1G that is too high pulls VC down, and the drain follows VC + VSG2G.
+
+### Servo OTA
+
+The servo is a current-mirror OTA with an NMOS input pair and PMOS diode loads. Its inputs sit 10 to
+50 mV under vdd_bias, and the NMOS inputs (MS1A on the drain of M1G, MS1B on vtune) then have their
+sources near 2.3 V. The PMOS diodes MS3A/MS3B hold the input drains about 0.57 V under the supply, so
+the inputs keep about 0.4 V of drain voltage. MS4A/MS4B copy the diode currents, MS5A/MS5B turn the
+MS1A side round, and the output node is VC. The tail MS2 is a single 10/10 um segment on VB, so the
+servo current follows IB and needs no bias of its own. It carries about 0.9 nA at tt_27 and 20 mV.
+
+Every matched pair of the servo is 1,600 um2 (PMOS, 16 x 10/10 um) or 3,200 um2 (the inputs, 4 strings
+of 8 x 10/10 um). All the servo devices work in weak inversion, so each mirror refers its VT mismatch
+to the input with a weight near one. The folded cascode of the hand sizing weighed its current
+sources at 0.75 and 0.49, and its offset budget of 0.375 mV therefore reads low for this topology.
+The spread of gm at 10 mV over 40 samples gives 0.35 mV one sigma (see Results).
+
+The input common-mode range at the worst corner is entered in doc/design_review.rst (finding R6).
+
+### Start-up leaker
+
+The loop also solves with no current anywhere (finding R15). A chain of six diode-connected PMOS
+segments (MR1 to MR6, 0.3/10 um, each with its own well so that none sees body effect) sets a
+reference of about 0.3 nA at tt_27. MLK copies it into the VB diode node through the switch MLW.
+MLS, a 4 x 10/10 um mirror of the M4G current, pulls the gate of MLW (lk) to vss against MLU, a copy
+of the reference, as soon as the loop carries current. With the loop alive lk sits below 1 mV, MLW has
+VGS = -0.3 V and leaks less than 1 fA into VB. MRS cuts the reference chain in power-down.
+
+### Enable and power-down
+
+The enable inverter is ME1 (one 0.3/10 um PMOS segment) over ME2 (four 0.3/10 um NMOS segments in
+series). A pull-up stack of several segments would leave its inner nodes without any conductance while
+en is high, and ngspice then converged to false operating points at 70 C (VSD1 of 19 mV at VTUNE =
+10 mV), so the pull-up is a single segment. The crossover current of this stage at ff_0 is not
+simulated yet. It belongs to the boost_current budget of the startup bench.
+
+With en low, MPC pulls VC to vdd_bias, MPV pulls VB to vss (which also turns the servo tail off), MPG,
+MPA and MPB pull the gate nodes of M3G, M3A and M3B to vss, and MLP holds lk low. Every switch is a
+single 0.3/10 um segment.
+
+## Devices
+
+Operating point at tt_27, VTUNE = 20 mV and inputs at vagnd, from `make optable`
+(design/gmcell/optable.cir on build/gmcell/gmcell.spice). The current is that of the whole device,
+and VGS - VT is that of its source-end segment. The region is labelled by reading each row's
+VGS - VT and VDS.
+
+| device | type | W (um) | L (um) | segments | ID (pA) | VGS - VT (mV) | VDS (mV) | region |
+|---|---|---|---|---|---|---|---|---|
+| M1A, M1B | sg13_hv_pmos | 1.2 | 520 | 52 in series | 1131 | +557 | 20.1 | strong inversion, triode |
+| M2A, M2B | sg13_hv_pmos | 10 | 100 | 10 in series | 451 | -132 | 2521 | weak inversion, saturation |
+| M3A | sg13_hv_nmos | 40 | 2.4 | 4 in parallel | 676 | -275 | 2921 | weak inversion, saturation |
+| M3B | sg13_hv_nmos | 40 | 2.4 | 4 in parallel | 667 | -240 | 1230 | weak inversion, saturation |
+| M4A, M4B | sg13_hv_nmos | 40 | 40 | 4 strings of 4 | 676 | -197 | 359 | weak inversion, saturation |
+| M5A, M5B | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 451 | -187 | 759 | weak inversion, saturation |
+| M1G | sg13_hv_pmos | 1.2 | 520 | 52 in series | 1131 | +557 | 20.1 | strong inversion, triode |
+| M2G | sg13_hv_pmos | 10 | 100 | 10 in series | 451 | -132 | 2508 | weak inversion, saturation |
+| M3G | sg13_hv_nmos | 40 | 2.4 | 4 in parallel | 676 | -274 | 2911 | weak inversion, saturation |
+| M4G | sg13_hv_nmos | 60 | 80 | 6 strings of 8 | 676 | -187 | 369 | weak inversion, saturation |
+| M5G | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 451 | -187 | 772 | weak inversion, saturation |
+| MS1A, MS1B | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 449, 451 | -143 | 393 | weak inversion, saturation |
+| MS2 | sg13_hv_nmos | 10 | 10 | 1 | 900 | -186 | 2338 | weak inversion, saturation |
+| MS3A/B, MS4A/B | sg13_hv_pmos | 10 | 160 | 16 in series | 450 to 453 | -114 | 569 to 580 | weak inversion, saturation |
+| MS5A, MS5B | sg13_hv_nmos | 10 | 160 | 16 in series | 451 | -113 | 2720 (MS5B) | weak inversion, saturation |
+| MR1 to MR6 | sg13_hv_pmos | 0.3 | 10 | 1 each | 302 | -111 (MR1) | 550 (MR1) | weak inversion, diode |
+| MLU, MLK | sg13_hv_pmos | 0.3 | 40 | 4 in series | 76 (MLU) | -111 | 3299 (MLU) | weak inversion |
+| MLS | sg13_hv_nmos | 40 | 10 | 4 in parallel | 77 | -187 | 0.6 | weak inversion, triode |
+| MLW | sg13_hv_nmos | 0.3 | 10 | 1 | under 0.001 | -303 | 2931 | off |
+| MRS, ME2 | sg13_hv_nmos | 0.3 | 10, 40 | 1, 4 in series | | | | on, as switches |
+| ME1, MPC, MPV, MPG, MPA, MPB, MLP | sg13_hv | 0.3 | 10 | 1 each | | | | off while en is high |
+
+## Benches
+
+Each bench is a plain ngspice deck that instantiates gmcell and feeds vdd_gm, vdd_bias and a reference
+supply from {vdd}, each through its own source.
+
+- benches/gm.sp visits nine DC states in one sweep (VTUNE of 10, 20 and 50 mV, vinp 5 mV either side
+  of vagnd, iout held at vagnd), so that only the first point needs a full operating-point search.
+  After the sweep, four fixed chains of 52 sg13_hv_pmos 1.2/10 um segments, written in the deck, are
+  set to the probed bias of M1A (gm_check) and of M1G at each VTUNE (its current). A current of M1G
+  under 0.1 nA at any VTUNE ends the run with an error and prints no figure of a row.
+- benches/noise.sp runs `.noise` from 0.1 to 10 Hz on the unity-gain integrator (iout to vinn, 60 pF
+  to vss) at 20 mV and refers the output to vinp.
+- benches/pd.sp solves the operating point with en low. It needs a shunt of 1e15 ohm on every node to
+  converge, which reads high by about 6 pA at tt_27 (compared with a run at 1e14 ohm).
+
+The gm and pd benches use KLU, which finds the operating point at every corner within seconds. The
+default solver spends minutes at ss_0 in the factorisation. The noise analysis of ngspice 45 does not
+run with KLU, so noise.sp keeps the default solver.
+
+## Results on the schematic
+
+The figures below come from `signoff run signoff/gmcell.toml` of 2026-12-23 (the gm and noise
+benches on the schematic, build/signoff/gmcell/spec/), except pd, which comes from
+`signoff sim signoff/gmcell.toml pd --schematic` of 2026-12-22 with the same deck. Each row is
+simulated at the 15 corners, and the mismatch rows over 40 samples at tt_27.
+
+| row | limit | lowest | highest | result |
+|---|---|---|---|---|
+| gm_20mV (nA/V) | 1.4 to 2.6 | 1.609 (ss_70) | 2.231 (ff_0) | met |
+| gm_ratio | 4 to 6 | 4.375 (ff_70) | 4.961 (tt_0) | met |
+| idd_50mV (nA) | at most 8 | 4.419 (ss_70) | 6.455 (ff_0) | met |
+| gm_check (%) | at most 10 | 0.13 (ss_0) | 1.94 (ff_70) | met |
+| noise (uVrms, tt_27) | at most 500 | 178.0 | | met |
+| mismatch_gm_20mV (nA/V) | 1.4 to 2.6 | 1.877 | 2.030 | met in 40 of 40 |
+| mismatch_gm_ratio | 4 to 6 | 4.652 | 5.167 | met in 40 of 40 |
+| bias_current (nA, stretch) | at most 10 | 6.24 (ss_27) | 10.29 (ff_70) | missed at ff_70 |
+| gm_spread_10mV (stretch) | at most 3 % | 3.48 % | | missed |
+| pd_current (nA, stretch) | at most 0.1 | 0.0075 (ss_0) | 0.27 (ff_70) | missed at ff_70 and sf_70 (0.105), not solved at ff_27 and sf_27 |
+
+Over the 40 samples at tt_27 the spread (one sigma over the mean) of gm is 3.48 % at 10 mV, 1.91 % at
+20 mV and 1.05 % at 50 mV, and that of the ratio 2.67 %.
+
+- gm_ratio is lowest at ff_70, where the replica holds VSD1 1.19 mV above VTUNE at 20 mV. The hand
+  sizing's core with an ideal servo showed the same corner at +1.8 mV at 10 mV, so the error comes
+  from the core and not from the servo.
+- The vdd_bias current is ID1G plus twice the servo tail plus the leaker reference. At ff_70 the
+  reference chain carries about 1 nA, which takes the total past the 10 nA of the stretch row.
+
+### Cross-checks
+
+| figure | this run | hand sizing | ratio |
+|---|---|---|---|
+| gm at 20 mV, tt_27 (nA/V) | 1.952 | beta1 x VTUNE = 1.944 | 1.004 |
+| input noise, tt_27 (uVrms) | 178.0 | 171 | 1.041 |
+| vdd_gm current at 50 mV, tt_27 (nA) | 5.387 | 5.39 | 0.999 |
+| spread of gm at 10 mV over 40 samples | 3.48 % | 3.7 % from the 0.375 mV offset budget | 0.94 |
+
+The spread of gm at 10 mV is 0.35 mV of VSD1 one sigma, against the 0.375 mV of the hand sizing's
+budget, which left the servo out of its simulation and counted a folded cascode.
+
+### Open
+
+- pd: with en low, KLU finds no operating point at ff_27 and sf_27, and the default solver needs over
+  seven minutes a corner at 0 C, so pd_current is unmeasured at those two corners.
+- The stability of the servo loop and of the local loops is not simulated. The startup and thd
+  benches are transient and will show it.
+- The start-up boost, the startup and thd benches and every layout are not built.
