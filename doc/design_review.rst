@@ -152,7 +152,7 @@ The same review found that the ring_removed fault also deleted the gate contacts
 Measured CI times
 -----------------
 
-CI must end within 60 minutes on a 2-core machine. The times below come from ``.ci/run`` on a clean clone of main on 2026-12-22, held to two cores with ``taskset -c 0,1``.
+CI must end within 60 minutes on a 2-core machine. The times below come from ``.ci/run`` on a clean clone of main on 2026-12-22, held to two cores with ``taskset -c 0,1``, before the schematic of gmcell and its benches existed. A run of 2026-12-23 on two cores with the benches spent 34 minutes (2,052 s) in the spec group alone and was stopped in the faults group past 45 minutes, so CI now overruns its budget (sevstack:ci_time).
 
 .. list-table::
    :header-rows: 1
