@@ -107,9 +107,10 @@ run with KLU, so noise.sp keeps the default solver.
 
 ## Results on the schematic
 
-The figures below come from `signoff run signoff/gmcell.toml` of 2026-12-23 (the gm and noise
-benches on the schematic, build/signoff/gmcell/spec/), except pd, which comes from
-`signoff sim signoff/gmcell.toml pd --schematic` of 2026-12-22 with the same deck. Each row is
+The figures below come from `signoff run signoff/gmcell.toml` of 2026-12-23, which was stopped after
+its gm and noise benches had run on the schematic (build/signoff/gmcell/spec/), and pd comes from
+`signoff sim signoff/gmcell.toml pd --schematic` of 2026-12-22 with the same deck. The spec group of
+`.ci/run` on 2026-12-23 gave the same figures. Each row is
 simulated at the 15 corners, and the mismatch rows over 40 samples at tt_27.
 
 | row | limit | lowest | highest | result |
