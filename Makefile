@@ -6,7 +6,7 @@ CELLS := m1_pair
 NETLISTS := gm_triode gm_bias gmcell
 GENERATORS := $(wildcard design/gmcell/*.py) $(wildcard sevstack/*.py)
 
-.PHONY: gmcell test drawn signoff hand optable venv views clean
+.PHONY: gmcell test drawn signoff hand optable nodeset bench-times venv views clean
 
 gmcell: venv $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) $(foreach cell,$(NETLISTS),build/$(cell)/$(cell).spice)
 
@@ -51,6 +51,16 @@ optable: build/gmcell/gmcell.spice
 	  echo '.include ../gmcell/gmcell.spice'; tail -n +2 design/gmcell/optable.cir; } > build/optable/deck.cir
 	cd build/optable && HOME=$$PWD PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.cir > ngspice.log 2>&1
 	sed -n '/^device /,/^Note/p' build/optable/ngspice.log | grep -v '^Note' | tee build/optable/optable.txt
+
+# Full nodesets of gmcell for the benches, from converged operating points at tt_27. Commit the
+# benches/*.nodeset files it writes.
+nodeset: build/gmcell/gmcell.spice
+	$(PYTHON) benches/nodeset.py --netlist build/gmcell/gmcell.spice --build build/nodeset
+
+# Run time of each bench at each corner, from the run folders of the last signoff run
+RUNS ?= build/signoff/gmcell
+bench-times:
+	python3 benches/bench_times.py $(RUNS)
 
 signoff: gmcell
 	signoff run signoff/gmcell.toml

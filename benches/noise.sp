@@ -2,7 +2,7 @@
 .param agnd=2.05
 
 * The noise analysis of ngspice 45 does not run with KLU, so this bench keeps the default
-* solver. It runs at tt_27 only, where that solver finds the operating point in seconds.
+* solver. It runs at tt_27 only.
 
 * SUPPLIES AND BIAS
 vgm vdd_gm 0 {vdd}
@@ -19,10 +19,7 @@ cint iout 0 60p
 
 xdut vinp iout iout vagnd vtune en enb vc vb vdd_gm vdd_bias 0 gmcell
 
-.nodeset v(vc)=2.72 v(vb)=0.37 v(iout)=2.05 v(xdut.xbias.d1g)=3.28 v(xdut.xbias.g3g)=0.77
-+ v(xdut.xbias.tail)=2.32 v(xdut.xbias.pa)=2.61 v(xdut.xbias.pb)=2.61 v(xdut.xbias.na)=0.47
-+ v(xdut.xtriode.d1a)=3.28 v(xdut.xtriode.d1b)=3.28 v(xdut.xtriode.g3a)=0.76 v(xdut.xtriode.g3b)=0.76
-+ v(xdut.xtriode.s3a)=0.36
+.include benches/gmcell_noise.nodeset
 
 .control
 set num_threads=1

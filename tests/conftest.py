@@ -79,3 +79,22 @@ def ngspice(tmp_path):
             assert math.isfinite(values[name]), f'{name} = {values[name]}\n{log}'
         return values, log
     return run
+
+
+def run_like_signoff(folder, bench, cells, temp=27):
+    """A bench deck as signoff runs it: models, temperature and vdd, the cells, then the deck with
+    its included nodeset files written in. Leaves run.sp and run.log in folder."""
+    pdk = os.environ.get('PDK_ROOT', '/opt/pdk')
+    shutil.copy(f'{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit', folder / '.spiceinit')
+    (folder / 'cells.spice').write_text(cells)
+    title, *body = bench.read_text().splitlines()
+    body = [(ROOT / line.split()[1]).read_text() if line.startswith('.include benches/') else line for line in body]
+    head = [title, '.lib cornerMOShv.lib mos_tt', f'.temp {temp}', '.param vdd=3.3', '.include cells.spice']
+    (folder / 'run.sp').write_text('\n'.join(head + body) + '\n')
+    (folder / 'home').mkdir(exist_ok=True)
+    environment = {'PATH': os.environ.get('PATH', '/usr/bin:/bin'), 'HOME': str(folder / 'home'),
+                   'PDK_ROOT': pdk, 'PDK': 'ihp-sg13g2', 'OMP_NUM_THREADS': '1'}
+    result = subprocess.run(['ngspice', '-b', 'run.sp'], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=600)
+    (folder / 'run.log').write_text(result.stdout)
+    return result, environment

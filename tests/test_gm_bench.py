@@ -1,36 +1,33 @@
 import math
-import os
 import re
-import shutil
 import subprocess
+import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_like_signoff
 
 BENCH = ROOT / 'benches' / 'gm.sp'
+POST = ROOT / 'benches' / 'gm_post.py'
 STANDIN = ROOT / 'tests' / 'cases' / 'gm_standin.spice'
 FIGURES = ('gm_10mV', 'gm_20mV', 'gm_50mV', 'gm_ratio', 'idd_50mV', 'idd_bias_50mV', 'gm_check_pct')
 
 
 def run_bench(folder, params='', standin=None):
-    """The bench as signoff runs it: models, temperature and vdd first, then the cell, then the deck."""
-    pdk = os.environ.get('PDK_ROOT', '/opt/pdk')
-    shutil.copy(f'{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit', folder / '.spiceinit')
-    (folder / 'standin.spice').write_text((standin or STANDIN.read_text()) + params)
-    title, *body = BENCH.read_text().splitlines()
-    head = [title, '.lib cornerMOShv.lib mos_tt', '.temp 27', '.param vdd=3.3', '.include standin.spice']
-    (folder / 'deck.cir').write_text('\n'.join(head + body) + '\n')
-    (folder / 'home').mkdir()
-    environment = {'PATH': os.environ.get('PATH', '/usr/bin:/bin'), 'HOME': str(folder / 'home'),
-                   'PDK_ROOT': pdk, 'PDK': 'ihp-sg13g2', 'OMP_NUM_THREADS': '1'}
-    result = subprocess.run(['ngspice', '-b', 'deck.cir'], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
+    """The bench and its post script as signoff runs them, on the stand-in cell."""
+    result, environment = run_like_signoff(folder, BENCH, (standin or STANDIN.read_text()) + params)
     output = result.stdout + result.stderr
+    code = result.returncode
+    if code == 0:
+        post = subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True, timeout=600,
+                              env=dict(environment, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(folder / 'cells.spice')))
+        output += post.stdout + post.stderr
+        code = post.returncode
     values = {}
-    for name, text in re.findall(r'^(\w+) = (\S+)\s*$', result.stdout, re.MULTILINE):
-        values[name] = float(text)
-    return result.returncode, values, output
+    if code == 0:
+        for name, text in re.findall(r'^(\w+) = (\S+)\s*$', output, re.MULTILINE):
+            values[name] = float(text)
+    return code, values, output
 
 
 def alive(values, output):
@@ -106,3 +103,14 @@ def test_missing_replica_node_fails(tmp_path):
     code, values, output = run_bench(tmp_path, standin=standin)
     assert code != 0 or not set(FIGURES) <= set(values), output[-3000:]
     assert not set(FIGURES) <= set(values)
+
+
+def test_sweep_that_stops_voids_the_run(tmp_path):
+    # The supply current of this stand-in has no value past VTUNE = 15 mV, so the sweep ends there.
+    standin = STANDIN.read_text().replace(
+        'bdd vdd_gm vss i = {kdd} * (v(vdd_gm) - v(vtune))',
+        'bdd vdd_gm vss i = {kdd} * (v(vdd_gm) - v(vtune)) + 1e-12 * sqrt(0.015 - v(vdd_gm) + v(vtune))')
+    assert standin != STANDIN.read_text()
+    code, values, output = run_bench(tmp_path, standin=standin)
+    assert code != 0, output[-3000:]
+    assert 'the sweep stopped after' in output
