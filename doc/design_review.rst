@@ -71,7 +71,7 @@ Findings
      - A reference chain built from the tiler's description is halved by the half_m1_segments patch together with M1, so gm_check passes.
      - Lesser, because gm_20mV still catches the patch.
      - The reference chain has a fixed segment count written in the deck and is biased at the probed VSG and VSD of M1A.
-     - benches/gm.sp holds four chains of 52 sg13_hv_pmos 1.2/10 um segments written in the deck. The gm_check item of the schematic passes at every corner (0.13 to 1.94 %). half_m1_segments is run by signoff on the schematic and must fail gm_20mV.
+     - benches/gm_chain.sp holds the reference chain as a subcircuit of 52 sg13_hv_pmos 1.2/10 um segments written in the deck, and benches/gm_post.py solves four copies of it at the bias that benches/gm.sp probed. Its slope at tt_27 agrees with the chain solved inside the bench deck as before to 0.01 % (tests/test_gm_post.py). The gm_check item of the schematic passes at every corner. half_m1_segments is run by signoff on the schematic and must fail gm_20mV.
    * - R12. A boost on VC overshoots.
      - A 2 uA boost on the 6 to 13 pF of VC outruns a comparator biased at 1 nA, so VC reaches vss and takes about 16 ms to recover.
      - Blocks vc_settle.
@@ -91,7 +91,7 @@ Findings
      - With the boost off, an operating point can land where M1G, M2G and the VB diode carry no current, so gm reads 0.
      - Blocks binding rows at any corner where the operating point lands there.
      - A long-channel leaker into the M4G diode node, switched off by a mirror of ID1G, gives a start-up path in DC, and the gm bench prints ID1G.
-     - gm_bias holds the leaker (doc/gmcell.md, section Start-up leaker). benches/gm.sp prints the current of M1G at 10, 20 and 50 mV from chains set to the bias of M1G, and a current under 0.1 nA ends the run with an error. tests/test_gm_bench.py holds cases at 1.5 and 2.2 mV of VSD on either side of that threshold, each VTUNE alone, and a missing probe.
+     - gm_bias holds the leaker (doc/gmcell.md, section Start-up leaker). benches/gm_post.py prints the current of M1G at 10, 20 and 50 mV from chains set to the bias of M1G, and a current under 0.1 nA voids the run. tests/test_gm_bench.py and tests/test_gm_post.py hold cases at 1.5 and 2.2 mV of VSD on either side of that threshold, each VTUNE alone, and missing or garbled probes.
    * - R16. A boost ended on the servo error stops too early.
      - The servo error closes within microseconds while VB still needs 8 to 9.5 ms to come within 1 mV at VTUNE = 10 mV.
      - Blocks vc_settle at VTUNE = 10 mV.
@@ -152,21 +152,38 @@ The same review found that the ring_removed fault also deleted the gate contacts
 Measured CI times
 -----------------
 
-CI must end within 60 minutes on a 2-core machine. The times below come from ``.ci/run`` on a clean clone of main on 2026-12-22, held to two cores with ``taskset -c 0,1``, before the schematic of gmcell and its benches existed. A run of 2026-12-23 on two cores with the benches spent 34 minutes (2,052 s) in the spec group alone and was stopped in the faults group past 45 minutes, so CI now overruns its budget (sevstack:ci_time).
+CI must end within 60 minutes on a 2-core machine. The times below come from ``.ci/run`` on a clean clone of c310450 on 2026-12-23, held to two cores with ``taskset -c 0,1`` and run with an empty HOME. It passed in 286 s. Bench times are from ``make bench-times`` on that run's folders, and the wall time of a bench group is about half the sum of its runs, since signoff runs two at a time. The gm runs at tt_0 and tt_27 started beside DRC and took 11.1 and 8.1 s, where ``signoff sim`` on two cores gave 2.9 and 2.6 s.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 34 22 44
 
    * - Step
-     - Time on 2 cores
-   * - make gmcell, with the Python environment set up from PyPI
-     - 16 s
-   * - make test (83 cases)
-     - 19 s
-   * - make drawn on m1_pair
-     - under 1 s
-   * - make signoff (DRC, LVS, extraction, LEF and four faults of m1_pair)
-     - 25 s
-   * - the whole of .ci/run, with its system packages
-     - 62 s
+     - Budget on 2 cores
+     - Measured
+   * - make gmcell, make test, make drawn
+     - 2 min
+     - 21 s, 41 s (253 cases) and under 1 s
+   * - DRC, LVS and extraction of four cells
+     - 10 min
+     - 13 s for m1_pair, the only cell laid out
+   * - gm at 15 corners and 40 samples
+     - 3 min, at most 25 s a run
+     - 214 s of runs, about 107 s of wall time. 2.8 to 3.8 s a run at 11 corners and over the 40 samples, 20.3 s at sf_0 and 21.1 s at ss_0, where the operating point falls back to gmin stepping
+   * - startup at 15 corners
+     - 12 min, at most 90 s a run
+     - not built
+   * - thd at 15 corners
+     - 8 min, at most 60 s a run
+     - not built
+   * - noise and pd
+     - 1 min
+     - noise 2.0 s, pd 1.8 to 2.9 s a corner and 33 s in all
+   * - faults
+     - 10 min
+     - 94 s for five faults
+   * - whole CI
+     - 46 min
+     - 286 s (make signoff 221 s, of which spec 126 s)
+
+Before this bench was reworked, a run of 2026-12-23 on two cores spent 2,052 s in the spec group alone, because each gm run made two full operating-point searches of 25 to 30 s.

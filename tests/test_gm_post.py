@@ -19,10 +19,10 @@ spec.loader.exec_module(gm_post)
 
 
 def run_post(folder, log=None, deck=None):
-    """The post as signoff runs it, on a run folder holding run.sp and run.log."""
+    """The post as signoff runs it, on a run folder holding run.sp and run.log (the probes of the case)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / 'run.sp').write_text(deck if deck is not None else (CASE / 'run.sp').read_text())
-    (folder / 'run.log').write_text(log if log is not None else (CASE / 'run.log').read_text())
+    (folder / 'run.log').write_text(log if log is not None else (CASE / 'probes.txt').read_text())
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(folder / 'cells.spice'))
     result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=300)
@@ -31,8 +31,8 @@ def run_post(folder, log=None, deck=None):
 
 
 def with_probe(name, text):
-    """The case's run.log with one probe line replaced (text None drops it)."""
-    lines = [line for line in (CASE / 'run.log').read_text().splitlines() if not line.startswith(f'{name} =')]
+    """The probes of the case with one line replaced (text None drops it)."""
+    lines = [line for line in (CASE / 'probes.txt').read_text().splitlines() if not line.startswith(f'{name} =')]
     if text is not None:
         lines.append(f'{name} = {text}')
     return '\n'.join(lines) + '\n'
@@ -99,7 +99,7 @@ def test_a_slope_of_the_wrong_sign_fails():
     ({'vsd1g_50mV_mV': 1.5}, True),                  # dead at 50 mV only
 ])
 def test_dead_replica_voids_the_run(tmp_path, vsd, dead):
-    log = (CASE / 'run.log').read_text()
+    log = (CASE / 'probes.txt').read_text()
     for name, value in vsd.items():
         log = re.sub(rf'^{name} = .*$', f'{name} = {value}', log, flags=re.MULTILINE)
     code, values, output = run_post(tmp_path, log=log)
@@ -133,7 +133,7 @@ def test_bad_probe_voids_the_run(tmp_path, name, text):
 
 
 def test_probe_given_twice_voids_the_run(tmp_path):
-    log = (CASE / 'run.log').read_text() + 'vsd1a_20mV_mV = 21.0\n'
+    log = (CASE / 'probes.txt').read_text() + 'vsd1a_20mV_mV = 21.0\n'
     voided(*run_post(tmp_path, log=log))
 
 

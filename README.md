@@ -50,6 +50,9 @@ one corner with
 
     signoff sim signoff/gmcell.toml gm --corner tt_27 --schematic
 
+Every bench starts from a full nodeset of the cell in `benches/*.nodeset`. After a change to the
+circuit, `make nodeset` writes them again from runs at tt_27, and the new files are committed with it.
+`make bench-times` prints the run time of each bench at each corner of the last signoff run.
 `make optable` writes the operating point of every device at tt_27 to build/optable/optable.txt.
 
 ## Hand sizing

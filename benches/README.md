@@ -7,8 +7,33 @@ form of the characterisation bench of the same name.
 
 | bench | what it does | figures of rows |
 |---|---|---|
-| gm.sp | one DC sweep through VTUNE of 10, 20 and 50 mV with vinp 5 mV either side of vagnd, then reference chains at the probed bias of M1A and M1G | gm_10mV, gm_20mV, gm_50mV, gm_ratio, idd_50mV, idd_bias_50mV, gm_check_pct |
+| gm.sp | one DC sweep through VTUNE of 10, 20 and 50 mV with vinp 5 mV either side of vagnd, then `gm_post.py` | gm_10mV, gm_20mV, gm_50mV, gm_ratio, idd_50mV, idd_bias_50mV |
+| gm_post.py | runs `gm_chain.sp`, four reference chains of 52 segments at the bias that gm.sp probed, and voids the run on a dead replica | gm_check_pct |
 | noise.sp | .noise of the unity-gain integrator with 60 pF at VTUNE = 20 mV, 0.1 to 10 Hz | vn_rms_uV |
-| pd.sp | operating point with en low | idd_pd_nA |
+| pd.sp | en low, solved at 27 C and ramped to the corner's temperature, at two shunt resistances | idd_pd_nA |
+
+## Operating points
+
+The operating point of the cell is the costly part of every run. Each bench therefore does one
+operating-point search, from a full nodeset of the cell (`gmcell_on.nodeset`, `gmcell_noise.nodeset`
+and `gmcell_pd.nodeset`). `make nodeset` writes them from converged runs at tt_27 of the benches' own
+sources, and they are committed. A nodeset that names a node the netlist no longer has only costs
+time in ngspice, so tests/test_nodeset.py holds every name against views/gmcell.spice.
+
+The gm sweep starts at the state where the nodeset was taken and ramps vinp to its first measured
+state, because the point at the end of gmin stepping is not fully converged. The reference chains sit
+in a small deck of their own, so that the sweep is the only search of the cell. `gm_post.py` takes the
+models, temperature and seed of the run from the lines of `run.sp` before the cells, and a run whose
+chain deck fails, or whose probe values are missing or no number, prints no figure and is void.
+
+With en low the nodes carry femtoamperes, and ngspice needs a shunt from every node to ground. The pd
+bench runs its ramp at 1e14 and at 5e13 ohm and takes the supply current without shunts as twice the
+first less the second, since the shunt current follows 1/R.
+
+## Run times
+
+`make bench-times` prints the time of every run of the last `signoff run` (or `make bench-times
+RUNS=build/signoff/gmcell.sim.gm` for a `signoff sim`), from the times of the files in each run
+folder. It is a measurement and gates nothing.
 
 The thd and startup benches are not written yet, and their rows stand in `signoff/pending`.

@@ -88,46 +88,59 @@ VGS - VT and VDS.
 
 ## Benches
 
-Each bench is a plain ngspice deck that instantiates gmcell and feeds vdd_gm, vdd_bias and a reference
-supply from {vdd}, each through its own source.
+Each bench is a plain ngspice deck that instantiates gmcell and feeds vdd_gm and vdd_bias from {vdd},
+each through its own source. Each does one operating-point search of the cell, from a full nodeset
+that `make nodeset` writes from a converged run at tt_27 (benches/README.md).
 
 - benches/gm.sp visits nine DC states in one sweep (VTUNE of 10, 20 and 50 mV, vinp 5 mV either side
-  of vagnd, iout held at vagnd), so that only the first point needs a full operating-point search.
-  After the sweep, four fixed chains of 52 sg13_hv_pmos 1.2/10 um segments, written in the deck, are
-  set to the probed bias of M1A (gm_check) and of M1G at each VTUNE (its current). A current of M1G
-  under 0.1 nA at any VTUNE ends the run with an error and prints no figure of a row.
+  of vagnd, iout held at vagnd). The sweep starts where the nodeset was taken and ramps vinp into the
+  first measured state, so that every state is solved from its neighbour. benches/gm_post.py then
+  sets four fixed chains of 52 sg13_hv_pmos 1.2/10 um segments, written in benches/gm_chain.sp, to
+  the probed bias of M1A (gm_check) and of M1G at each VTUNE (its current), and solves them in a deck
+  of their own at reltol = 1e-4. A current of M1G under 0.1 nA at any VTUNE voids the run.
 - benches/noise.sp runs `.noise` from 0.1 to 10 Hz on the unity-gain integrator (iout to vinn, 60 pF
   to vss) at 20 mV and refers the output to vinp.
-- benches/pd.sp solves the operating point with en low. It needs a shunt of 1e15 ohm on every node to
-  converge, which reads high by about 6 pA at tt_27 (compared with a run at 1e14 ohm).
+- benches/pd.sp solves the cell with en low at 27 C and ramps it to the corner's temperature in 15
+  steps. Every node needs a shunt to ground, which adds about 57 pA at 1e14 ohm, so the ramp runs at
+  1e14 and 5e13 ohm and the bench reports twice the first less the second.
 
-The gm and pd benches use KLU, which finds the operating point at every corner within seconds. The
-default solver spends minutes at ss_0 in the factorisation. The noise analysis of ngspice 45 does not
-run with KLU, so noise.sp keeps the default solver.
+The gm and pd benches use KLU. The default solver spends minutes at ss_0 in the factorisation. The
+noise analysis of ngspice 45 does not run with KLU, so noise.sp keeps the default solver.
+
+With en low and a plain operating point at 70 C, ngspice accepted a state of 0.28 nA at ff_70 that
+moved to 5.9 nA when it was solved again from itself, and tt_70 moved the same way at other shunt
+values. In that state the inner nodes of every M2 stack sit at 1.2 to 1.7 V. The temperature ramp
+follows the state that joins the one at 27 C, and the plain operating point of that state agrees with
+it where it repeats (tt_70 0.0559 nA both ways). Whether a cell that is powered down from its live
+state can end in the other one is left to the transient of the startup bench.
 
 ## Results on the schematic
 
-The figures below come from `signoff run signoff/gmcell.toml` of 2026-12-23, which was stopped after
-its gm and noise benches had run on the schematic (build/signoff/gmcell/spec/), and pd comes from
-`signoff sim signoff/gmcell.toml pd --schematic` of 2026-12-22 with the same deck. The spec group of
-`.ci/run` on 2026-12-23 gave the same figures. Each row is
-simulated at the 15 corners, and the mismatch rows over 40 samples at tt_27.
+The figures below come from `signoff run signoff/gmcell.toml` inside `.ci/run` on a clean clone of
+c310450 on 2026-12-23, held to two cores (build/signoff/gmcell/spec/). Each row is simulated at the
+15 corners, and the mismatch rows over 40 samples at tt_27.
 
 | row | limit | lowest | highest | result |
 |---|---|---|---|---|
 | gm_20mV (nA/V) | 1.4 to 2.6 | 1.609 (ss_70) | 2.231 (ff_0) | met |
-| gm_ratio | 4 to 6 | 4.375 (ff_70) | 4.961 (tt_0) | met |
+| gm_ratio | 4 to 6 | 4.367 (ff_70) | 4.964 (fs_0) | met |
 | idd_50mV (nA) | at most 8 | 4.419 (ss_70) | 6.455 (ff_0) | met |
-| gm_check (%) | at most 10 | 0.13 (ss_0) | 1.94 (ff_70) | met |
+| gm_check (%) | at most 10 | 0.13 (ss_0) | 1.95 (ff_70) | met |
 | noise (uVrms, tt_27) | at most 500 | 178.0 | | met |
 | mismatch_gm_20mV (nA/V) | 1.4 to 2.6 | 1.877 | 2.030 | met in 40 of 40 |
-| mismatch_gm_ratio | 4 to 6 | 4.652 | 5.167 | met in 40 of 40 |
-| bias_current (nA, stretch) | at most 10 | 6.24 (ss_27) | 10.29 (ff_70) | missed at ff_70 |
-| gm_spread_10mV (stretch) | at most 3 % | 3.48 % | | missed |
-| pd_current (nA, stretch) | at most 0.1 | 0.0075 (ss_0) | 0.27 (ff_70) | missed at ff_70 and sf_70 (0.105), not solved at ff_27 and sf_27 |
+| mismatch_gm_ratio | 4 to 6 | 4.655 | 5.178 | met in 40 of 40 |
+| bias_current (nA, stretch) | at most 10 | 6.25 (ss_27) | 10.29 (ff_70) | missed at ff_70 |
+| gm_spread_10mV (stretch) | at most 3 % | 3.51 % | | missed |
+| pd_current (nA, stretch) | at most 0.1 | 0.0018 (fs_0) | 0.266 (ff_70) | missed at ff_27 (0.106) and ff_70 |
 
-Over the 40 samples at tt_27 the spread (one sigma over the mean) of gm is 3.48 % at 10 mV, 1.91 % at
-20 mV and 1.05 % at 50 mV, and that of the ratio 2.67 %.
+Over the 40 samples at tt_27 the spread (one sigma over the mean) of gm is 3.51 % at 10 mV, 1.91 % at
+20 mV and 1.05 % at 50 mV, and that of the ratio 2.70 %.
+
+Against the bench of the previous note, which took its figures at the end of gmin stepping, gm at
+10 mV and the ratio moved by up to 0.19 % (the ratio at ff_70 from 4.375 to 4.367), and they now agree
+with runs at reltol = 1e-5 to 0.013 % at the 13 corners where such a run converges (it does not at
+ss_0 and sf_0). The pd figures are lower than before by the 5.7 pA that the shunts of 1e15 ohm added,
+and the bench now solves ff_27 and sf_27 (0.029 nA).
 
 - gm_ratio is lowest at ff_70, where the replica holds VSD1 1.19 mV above VTUNE at 20 mV. The hand
   sizing's core with an ideal servo showed the same corner at +1.8 mV at 10 mV, so the error comes
@@ -137,20 +150,22 @@ Over the 40 samples at tt_27 the spread (one sigma over the mean) of gm is 3.48 
 
 ### Cross-checks
 
-| figure | this run | hand sizing | ratio |
+| figure | this run | second figure | ratio |
 |---|---|---|---|
-| gm at 20 mV, tt_27 (nA/V) | 1.952 | beta1 x VTUNE = 1.944 | 1.004 |
-| input noise, tt_27 (uVrms) | 178.0 | 171 | 1.041 |
-| vdd_gm current at 50 mV, tt_27 (nA) | 5.387 | 5.39 | 0.999 |
-| spread of gm at 10 mV over 40 samples | 3.48 % | 3.7 % from the 0.375 mV offset budget | 0.94 |
+| gm at 20 mV, tt_27 (nA/V) | 1.952 | beta1 x VTUNE = 1.944 (hand sizing) | 1.004 |
+| input noise, tt_27 (uVrms) | 178.0 | 171 (hand sizing) | 1.041 |
+| vdd_gm current at 50 mV, tt_27 (nA) | 5.387 | 5.39 (hand sizing) | 0.999 |
+| spread of gm at 10 mV over 40 samples | 3.51 % | 3.7 % from the 0.375 mV offset budget (hand sizing) | 0.95 |
+| beta1 x VSD1, tt_27 (nA/V) | 1.9574 (chain deck of the post) | 1.9572 (chain solved in the bench deck, tests/cases/chain_in_deck.cir) | 1.000 |
+| pd current, tt_27 (nA) | 0.01047 (ramp, two shunts) | 0.01043 (plain operating points at 5e14 and 2.5e14 ohm) | 1.004 |
 
 The spread of gm at 10 mV is 0.35 mV of VSD1 one sigma, against the 0.375 mV of the hand sizing's
 budget, which left the servo out of its simulation and counted a folded cascode.
 
 ### Open
 
-- pd: with en low, KLU finds no operating point at ff_27 and sf_27, and the default solver needs over
-  seven minutes a corner at 0 C, so pd_current is unmeasured at those two corners.
+- With en low at 70 C the cell has a second DC state of about 5.6 nA (section Benches), and the
+  transient that decides which state a powered-down cell takes is not run.
 - The stability of the servo loop and of the local loops is not simulated. The startup and thd
   benches are transient and will show it.
 - The start-up boost, the startup and thd benches and every layout are not built.
