@@ -152,7 +152,7 @@ The same review found that the ring_removed fault also deleted the gate contacts
 Measured CI times
 -----------------
 
-CI must end within 60 minutes on a 2-core machine. The times below come from ``.ci/run`` on a clean clone of c310450 on 2026-12-23, held to two cores with ``taskset -c 0,1`` and run with an empty HOME. It passed in 286 s. Bench times are from ``make bench-times`` on that run's folders, and the wall time of a bench group is about half the sum of its runs, since signoff runs two at a time. The gm runs at tt_0 and tt_27 started beside DRC and took 11.1 and 8.1 s, where ``signoff sim`` on two cores gave 2.9 and 2.6 s.
+CI must end within 60 minutes on a 2-core machine. The times below come from ``.ci/run`` on a clean clone of c310450 on 2026-12-23, held to two cores with ``taskset -c 0,1`` and run with an empty HOME. It passed in 286 s. Bench times are from ``make bench-times`` on that run's folders, and the wall time of a bench group is about half the sum of its runs, since signoff runs two at a time. The gm runs at tt_0 and tt_27 started beside DRC and took 11.1 and 8.1 s, where ``signoff sim`` on two cores gave 2.9 and 2.6 s. A second two-core run, of 291c831 while other cores of the machine ran ngspice, passed in 334 s, with gm at 3.3 to 7.1 s a run at 11 corners, 11.7 and 12.9 s at tt_0 and tt_27 beside DRC, and 33.7 s at ss_0 and 28.3 s at sf_0, past the 25 s budget (sevstack:gm_run_time_ss_0). On all eight cores ``.ci/run`` of 291c831 passed in 226 s.
 
 .. list-table::
    :header-rows: 1

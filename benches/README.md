@@ -23,8 +23,9 @@ time in ngspice, so tests/test_nodeset.py holds every name against views/gmcell.
 The gm sweep starts at the state where the nodeset was taken and ramps vinp to its first measured
 state, because the point at the end of gmin stepping is not fully converged. The reference chains sit
 in a small deck of their own, so that the sweep is the only search of the cell. `gm_post.py` takes the
-models, temperature and seed of the run from the lines of `run.sp` before the cells, and a run whose
-chain deck fails, or whose probe values are missing or no number, prints no figure and is void.
+models, temperature and seed of the run from the lines of `run.sp` before the cells. Where its chain
+deck fails or a probe value is missing or no number, it prints nothing and exits with an error, and
+signoff then voids the whole run.
 
 With en low the nodes carry femtoamperes, and ngspice needs a shunt from every node to ground. The pd
 bench runs its ramp at 1e14 and at 5e13 ohm and takes the supply current without shunts as twice the
