@@ -3,7 +3,7 @@
 
 * With en low nearly every node carries no current, and no operating point is found unless each
 * node has a shunt to ground. Shunts of 1e14 ohm let KLU solve it from the nodeset at every
-* process corner at 27 C. Larger ones stop on nan at ff_27.
+* process corner at 27 C. With 2e14 ohm and more it failed at ff_27 (on nan at 1e15 ohm).
 .option klu rshunt=1e14
 
 * SUPPLIES AND BIAS
