@@ -12,6 +12,13 @@ from pathlib import Path
 GRID_NM = 5
 DEFAULT_KIT = 'ihp-sg13g2'
 SAFE_NAME = re.compile(r'[A-Za-z][A-Za-z0-9_]*')
+GROUND_NAMES = ('gnd',)  # ngspice ties these to node 0 in every subcircuit
+
+# UPPER BOUNDS
+MOST_SEGMENTS = 1000     # a series stack
+MOST_STRINGS = 1000      # parallel strings of one stack
+MOST_DUMMIES = 4         # a row end
+MOST_DEVICES = 100000    # kit devices and subcell instances of one cell
 
 
 class KitError(ValueError):
@@ -68,6 +75,7 @@ class Kit:
         except (ValueError, KeyError) as error:
             raise KitError(f'cannot read the technology parameters of kit {name!r}: {error}')
         self.devices = {model: self._device(model, *entry) for model, entry in _DEVICES.items()}
+        self._models = None
 
     def _device(self, model, pcell, prefix, kind, polarity, library):
         terminals = self._terminals(model, library)
@@ -90,10 +98,23 @@ class Kit:
         raise KitError(f'no subcircuit {model} in {path}')
 
     def device(self, name):
-        if name not in self.devices:
+        if not isinstance(name, str) or name not in self.devices:
             known = ', '.join(sorted(self.devices))
             raise KitError(f'device {name!r} is not a device of kit {self.name} ({known})')
         return self.devices[name]
+
+    def model_names(self):
+        """Every subcircuit and model name of the kit's ngspice libraries, in lower case."""
+        if self._models is None:
+            pattern = re.compile(r'^\s*\.(?:subckt|model)\s+(\S+)', re.IGNORECASE | re.MULTILINE)
+            names = set()
+            for path in sorted(self.models_dir.glob('*')):
+                if path.is_file():
+                    names |= {name.lower() for name in pattern.findall(path.read_text(errors='replace'))}
+            if not names:
+                raise KitError(f'kit {self.name!r} has no models under {self.models_dir}')
+            self._models = frozenset(names)
+        return self._models
 
     def rule(self, key):
         """A rule value in um, such as 'LU_a' or 'Cnt_a'."""
@@ -125,11 +146,54 @@ def check_name(value, what):
     return value
 
 
-def check_count(value, what):
-    """A whole number of at least 1, such as a count of strings or units."""
+def check_net(value, what):
+    """A net name that no SPICE reader joins to another net."""
+    check_name(value, what)
+    if value.lower() in GROUND_NAMES:
+        raise KitError(f'{what} {value!r} is the ground node of ngspice, which joins it to node 0 in every '
+                       f'subcircuit; name the net vss or another word')
+    return value
+
+
+def check_cell_name(value, what='cell name'):
+    """A subcircuit name that replaces no model of the kit."""
+    check_name(value, what)
+    if value.lower() in load().model_names():
+        raise KitError(f'{what} {value!r} is the name of a model of kit {DEFAULT_KIT}, and a subcircuit of that '
+                       f'name would replace the model in every netlist that includes it; rename the cell')
+    return value
+
+
+def check_count(value, what, most=None):
+    """A whole number of at least 1, such as a count of strings or units, and at most most."""
     if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
         raise KitError(f'{what} must be a whole number of at least 1, not {value!r}')
+    if most is not None and value > most:
+        raise KitError(f'{what} must be a whole number of at most {most}, not {value!r}')
     return int(value)
+
+
+def check_mapping(value, what, expected):
+    if not isinstance(value, dict):
+        raise KitError(f'{what} must be a mapping of {expected}, not {shown(value)}')
+    return value
+
+
+def shown(value):
+    """A value as a message names it: a sevstack object by its kind and name, never by its address."""
+    kind = type(value).__name__
+    if type(value).__module__.split('.')[0] == 'sevstack':
+        name = getattr(value, 'name', None)
+        if isinstance(name, str):
+            return f'the {kind} {name}'
+        names = getattr(value, 'names', None)
+        if isinstance(names, list) and all(isinstance(each, str) for each in names):
+            return f'the {kind} {"/".join(names)}'
+        return f'a {kind}'
+    text = repr(value)
+    if re.search(r' at 0x[0-9a-fA-F]+>$', text):
+        return f'a {kind}'
+    return text if len(text) <= 80 else f'{text[:77]}...'
 
 
 def to_nm(value, what):

@@ -20,8 +20,9 @@ def abstract(cell, bbox, ports, directions, generator):
              f'  SIZE {um(x2 - x1)} BY {um(y2 - y1)} ;']
     for name in sorted(ports):
         layer, box = ports[name]
-        use = 'POWER' if directions.get(name) == 'POWER' else 'SIGNAL'
-        direction = 'INOUT' if use == 'POWER' else directions.get(name, 'INOUT')
+        given = directions.get(name, 'INOUT')
+        use = given if given in ('POWER', 'GROUND') else 'SIGNAL'
+        direction = 'INOUT' if use != 'SIGNAL' else given
         lines += [f'  PIN {name}', f'    DIRECTION {direction} ;', f'    USE {use} ;', '    PORT',
                   f'      LAYER {METAL_NAMES[layer]} ;', f'        RECT {rect(box)} ;', '    END', f'  END {name}']
     lines.append('  OBS')

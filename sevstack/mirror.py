@@ -1,7 +1,7 @@
 """Current mirrors: stacks of one unit with a common gate, source and bulk."""
 
 from . import netlist
-from .kit import KitError, check_count, check_name
+from .kit import MOST_DEVICES, MOST_STRINGS, KitError, check_count, check_mapping, check_name, check_net, shown
 from .stack import Stack
 
 
@@ -12,19 +12,28 @@ class Mirror:
 
     def __init__(self, unit, ratio, *, gate, source, bulk, parallel=1, drains=None):
         if not isinstance(unit, Stack):
-            raise KitError(f'the unit of a mirror must be a Stack, not {unit!r}')
+            raise KitError(f'the unit of a mirror must be a Stack, not {shown(unit)}')
         if not isinstance(ratio, dict):
-            raise KitError(f'ratio must map each stack name to its whole number of units, not {ratio!r}')
+            raise KitError(f'ratio must map each stack name to its whole number of units, not {shown(ratio)}')
         if len(ratio) < 2:
-            raise KitError(f'a mirror needs at least two stacks, not {len(ratio)} ({", ".join(ratio)}); '
+            raise KitError(f'a mirror needs at least two stacks, not {len(ratio)} ({", ".join(map(str, ratio))}); '
                            f'one stack of parallel strings is a Single with parallel')
         self.unit = unit
         self.names = [check_name(name, 'stack name') for name in ratio]
-        self.ratio = {name: check_count(units, f'ratio of {name}') for name, units in ratio.items()}
-        self.parallel = check_count(parallel, 'parallel')
-        self.common = {'g': check_name(gate, 'mirror gate net'), 's': check_name(source, 'mirror source net'),
-                       'b': check_name(bulk, 'mirror bulk net')}
+        self.ratio = {name: check_count(units, f'ratio of {name}', MOST_STRINGS) for name, units in ratio.items()}
+        self.parallel = check_count(parallel, 'parallel', MOST_STRINGS)
+        for name in self.names:
+            if self.strings(name) > MOST_STRINGS:
+                raise KitError(f'{name} of the mirror would hold {self.ratio[name]} x {self.parallel} = '
+                               f'{self.strings(name)} strings, more than the {MOST_STRINGS} sevstack writes')
+        count = sum(self.strings(name) for name in self.names) * unit.segments
+        if count > MOST_DEVICES:
+            raise KitError(f'the mirror {"/".join(self.names)} would hold {count} devices, more than the '
+                           f'{MOST_DEVICES} sevstack writes in a cell')
+        self.common = {'g': check_net(gate, 'mirror gate net'), 's': check_net(source, 'mirror source net'),
+                       'b': check_net(bulk, 'mirror bulk net')}
         self.drains = {}
+        check_mapping(drains or {}, 'drains', 'each stack name to its drain net')
         for name, net in (drains or {}).items():
             self.connect(name, d=net)
 
@@ -39,7 +48,7 @@ class Mirror:
         if unknown:
             raise KitError(f'{name} has no terminal {", ".join(unknown)}')
         if 'd' in terminals:
-            self.drains[name] = check_name(terminals['d'], f'net on {name}.d')
+            self.drains[name] = check_net(terminals['d'], f'net on {name}.d')
         return self
 
     def strings(self, name):

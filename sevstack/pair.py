@@ -1,7 +1,8 @@
 """Interdigitated pairs of stacks, and a stack placed on its own."""
 
 from . import netlist
-from .kit import KitError, check_count, check_name
+from .kit import (MOST_DEVICES, MOST_DUMMIES, MOST_STRINGS, KitError, check_count, check_mapping, check_name,
+                  check_net, shown)
 from .netlist import Instance
 from .ring import RING_WIDTH, SURROUNDS, WELL_MARGIN, GuardRing
 from .route import METAL1, METAL2, METAL3, Drawing
@@ -18,17 +19,21 @@ class ArrayPrimitive:
 
     def __init__(self, stack, names, dummies, ring, nets, parallel=1):
         if not isinstance(stack, Stack):
-            raise KitError(f'expected a Stack, not {stack!r}')
-        if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
-            raise KitError(f'dummies must be a whole number of segments a row end, not {dummies!r}')
+            raise KitError(f'expected a Stack, not {shown(stack)}')
+        if isinstance(dummies, bool) or not isinstance(dummies, int) or not 0 <= dummies <= MOST_DUMMIES:
+            raise KitError(f'dummies must be a whole number of segments a row end from 0 to {MOST_DUMMIES}, '
+                           f'not {shown(dummies)}')
         if ring is not None and not isinstance(ring, GuardRing):
-            raise KitError(f'ring must be a GuardRing or None, not {ring!r}')
+            raise KitError(f'ring must be a GuardRing or None, not {shown(ring)}')
         if ring is not None and SURROUNDS[ring.kind] != stack.spec.polarity:
             raise KitError(f'guard ring {ring.kind!r} goes only around {ARRAY_TYPES[SURROUNDS[ring.kind]]} '
                            f'arrays, not around the {stack.device} stack {stack.name}')
         if dummies and ring is None:
             raise KitError('dummies are tied to the guard ring, so a ring is needed')
-        self.parallel = check_count(parallel, 'parallel')
+        self.parallel = check_count(parallel, 'parallel', MOST_STRINGS)
+        if stack.segments * self.parallel * len(names) > MOST_DEVICES:
+            raise KitError(f'{self.parallel} strings of {stack.segments} segments for each of {len(names)} '
+                           f'stacks are more than the {MOST_DEVICES} devices sevstack writes in a cell')
         if dummies and self.parallel > 1:
             raise KitError(f'the row-end dummies of {self.parallel} parallel strings come with their drawing, '
                            f'which is not built yet, so dummies must be 0, not {dummies}')
@@ -38,7 +43,9 @@ class ArrayPrimitive:
         self.ring = ring
         self.nets = {}
         self.rows = None
+        check_mapping(nets or {}, f'the nets of {"/".join(self.names)}', 'each stack name to its terminals')
         for name, terminals in (nets or {}).items():
+            check_mapping(terminals, f'the nets of {name}', 'terminals d, g, s and b to nets')
             self.connect(name, **terminals)
 
     def connect(self, name, **terminals):
@@ -48,7 +55,7 @@ class ArrayPrimitive:
         if unknown:
             raise KitError(f'{name} has no terminal {", ".join(sorted(unknown))}')
         for terminal, net in terminals.items():
-            check_name(net, f'net on {name}.{terminal}')
+            check_net(net, f'net on {name}.{terminal}')
         self.nets.setdefault(name, {}).update(terminals)
         return self
 
@@ -59,8 +66,24 @@ class ArrayPrimitive:
                 net = self.nets.get(name, {}).get(terminal)
                 if not isinstance(net, str) or not net:
                     raise KitError(f'terminal {terminal} of {name} is unconnected: give it a net')
-        if self.ring is not None and self.ring.net is None:
-            self.ring.net = self.nets[self.names[0]]['b']
+
+        # The stacks of one array share a well, and the ring ties that well, so one net is the bulk
+        bulks = {self.nets[name]['b'] for name in self.names}
+        if len(bulks) > 1:
+            given = ', '.join(f'{name}.b = {self.nets[name]["b"]}' for name in self.names)
+            raise KitError(f'the stacks of {"/".join(self.names)} sit in one well, so their bulks must be one '
+                           f'net, not {given}')
+        if self.ring is not None and self.ring.net is not None and self.ring.net not in bulks:
+            raise KitError(f'the {self.ring.kind} ring of {"/".join(self.names)} is on {self.ring.net}, but the '
+                           f'ring ties the bulk of its stacks, which is {bulks.pop()}; give both one net')
+
+    @property
+    def ring_net(self):
+        """Net of the guard ring: the one given, or else the bulk of the stacks."""
+        if self.ring is None:
+            return None
+        self.check_nets()
+        return self.ring.net or self.nets[self.names[0]]['b']
 
     def devices(self):
         """Every segment and dummy as its own kit device, from the description."""
@@ -70,7 +93,7 @@ class ArrayPrimitive:
         for name in self.names:
             devices += netlist.strings(stack, name, self.nets[name], self.parallel)
         if self.dummies:
-            tie = self.ring.net
+            tie = self.ring_net
             for index in range(2 * self.dummies * len(self.plan())):
                 devices.append(Instance(f'{stack.name}_dummy{index + 1}', stack.device, stack.w_nm, stack.l_nm,
                                         {'d': tie, 'g': tie, 's': tie, 'b': tie}))
@@ -79,12 +102,15 @@ class ArrayPrimitive:
     def given_nets(self):
         self.check_nets()
         nets = {net for terminals in self.nets.values() for net in terminals.values()}
-        return nets | ({self.ring.net} if self.ring is not None else set())
+        return nets | ({self.ring_net} if self.ring is not None else set())
 
     def inner_nets(self):
         return {net for name in self.names for net in netlist.inner_nets(name, self.stack.segments, self.parallel)}
 
     def check_drawable(self):
+        if self.ring is None:
+            raise KitError(f'{"/".join(self.names)} has no guard ring, so the well or substrate under it would '
+                           f'have no tie in the drawing and its bulk net no metal; give it a GuardRing')
         if self.parallel > 1:
             raise KitError(f'the drawing of parallel strings is not built yet, so the {self.parallel} strings '
                            f'of {"/".join(self.names)} can be netlisted but not routed')
@@ -122,7 +148,7 @@ class ArrayPrimitive:
             chain = array.chain(label)
             for net, (row, column, _) in ((self.nets[name]['s'], chain[0]), (self.nets[name]['d'], chain[-1])):
                 side = 'left' if column < array.columns / 2 else 'right'
-                if self.ring is not None and net == self.ring.net:
+                if self.ring is not None and net == self.ring_net:
                     edge_targets[net] = tie_x[0] if side == 'left' else tie_x[1]
                 else:
                     edge_targets[net] = exit_x[side]
@@ -137,11 +163,11 @@ class ArrayPrimitive:
             inner = (-EDGE_GAP, low - 1000, width + EDGE_GAP, high + 1000)
             outer = self.ring.draw(drawing, *inner, thick_oxide=self.stack.device.startswith('sg13_hv'))
             for net, x in edge_targets.items():
-                if net == self.ring.net:
+                if net == self.ring_net:
                     for key, y in array.track_y.items():
                         if key[0] == net:
                             drawing.via1(x, y)
-            ports[self.ring.net] = (METAL1, (outer[0] + WELL_MARGIN, inner[1] - RING_WIDTH,
+            ports[self.ring_net] = (METAL1, (outer[0] + WELL_MARGIN, inner[1] - RING_WIDTH,
                                              outer[0] + WELL_MARGIN + RING_WIDTH, inner[1]))
             bottom, top = outer[1], outer[3]
         else:
@@ -165,22 +191,25 @@ class Pair(ArrayPrimitive):
 
     def __init__(self, stack, pattern='ABBA', dummies=1, ring=None, names=None, nets=None):
         if not isinstance(stack, Stack):
-            raise KitError(f'expected a Stack, not {stack!r}')
+            raise KitError(f'expected a Stack, not {shown(stack)}')
         if not isinstance(pattern, str) or not pattern or set(pattern) - {'A', 'B'}:
-            raise KitError(f'pattern {pattern!r} is odd: it may hold only A and B')
+            raise KitError(f'pattern {shown(pattern)} is odd: it may hold only A and B')
         if pattern.count('A') != pattern.count('B'):
-            raise KitError(f'pattern {pattern!r} is odd: it must hold as many A as B')
+            raise KitError(f'pattern {shown(pattern)} is odd: it must hold as many A as B')
         per_unit = pattern.count('A')
         if stack.segments % per_unit:
-            raise KitError(f'pattern {pattern!r} is odd for {stack.segments} segments: '
+            raise KitError(f'pattern {shown(pattern)} is odd for {stack.segments} segments: '
                            f'{stack.segments / per_unit:g} units of {per_unit} segments a stack do not tile')
         if stack.l_nm < PAIR_MIN_L:
             raise KitError(f'segments of {stack.l:g} um are too short to carry two gate lines; '
                            f'a pair needs at least {PAIR_MIN_L / 1000:g} um')
-        names = names or (f'{stack.name}A', f'{stack.name}B')
+        if names is None:
+            names = (f'{stack.name}A', f'{stack.name}B')
+        if not isinstance(names, (tuple, list)) or len(names) != 2:
+            raise KitError(f'names of a pair must be a tuple of its two stack names, not {shown(names)}')
         super().__init__(stack, names, dummies, ring, nets)
-        if len(self.names) != 2 or len(set(self.names)) != 2:
-            raise KitError(f'a pair needs two different stack names, not {names!r}')
+        if len(set(self.names)) != 2:
+            raise KitError(f'a pair needs two different stack names, not {shown(names)}')
         self.pattern = pattern
 
     def labels(self):
@@ -205,7 +234,9 @@ class Single(ArrayPrimitive):
 
     def __init__(self, stack, dummies=0, ring=None, nets=None, parallel=1):
         if not isinstance(stack, Stack):
-            raise KitError(f'expected a Stack, not {stack!r}')
+            raise KitError(f'expected a Stack, not {shown(stack)}')
+        if nets is not None:
+            check_mapping(nets, f'the nets of {stack.name}', 'terminals d, g, s and b to nets')
         super().__init__(stack, [stack.name], dummies, ring, {stack.name: nets} if nets else None, parallel)
 
     def labels(self):
@@ -214,7 +245,10 @@ class Single(ArrayPrimitive):
     def plan(self):
         self.check_drawable()
         if self.rows is None:
-            most = max(1, self.max_row_segments())
+            most = self.max_row_segments()
+            if most < 1:
+                raise KitError(f'one {self.stack.w:g} um segment with {self.dummies} dummies a side is too wide '
+                               f'for rule LU.a')
             per_row = max(k for k in range(1, min(most, self.stack.segments) + 1) if self.stack.segments % k == 0)
             self.rows = ['A' * per_row for _ in range(self.stack.segments // per_row)]
         return self.rows

@@ -1,6 +1,6 @@
 """Guard rings of contacted tie diffusion and Metal1."""
 
-from .kit import KitError, check_name
+from .kit import KitError, check_net, shown
 from .route import ACTIV, METAL1, NWELL, PSD, TGO
 
 RING_WIDTH = 600
@@ -12,10 +12,10 @@ class GuardRing:
     kinds = tuple(SURROUNDS)
 
     def __init__(self, kind, net=None):
-        if kind not in self.kinds:
-            raise KitError(f'guard ring kind {kind!r} is unknown; use one of {", ".join(self.kinds)}')
+        if not isinstance(kind, str) or kind not in self.kinds:
+            raise KitError(f'guard ring kind {shown(kind)} is unknown; use one of {", ".join(self.kinds)}')
         if net is not None:
-            check_name(net, 'guard ring net')
+            check_net(net, 'guard ring net')
         self.kind = kind
         self.net = net
 

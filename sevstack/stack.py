@@ -41,13 +41,13 @@ class Stack:
     def __post_init__(self):
         kitmod.check_name(self.name, 'stack name')
         self.kit_data = kitmod.load(self.kit)
+        if not isinstance(self.device, str):
+            raise KitError(f'device must be the name of a device of kit {self.kit_data.name}, '
+                           f'not {kitmod.shown(self.device)}')
         self.spec = self.kit_data.device(self.device)
         if self.spec.kind != 'mos':
             raise KitError(f'{self.device} is no transistor, so it cannot form a series stack')
-        if isinstance(self.segments, bool) or not isinstance(self.segments, int):
-            raise KitError(f'segments must be a whole number, not {self.segments!r}')
-        if self.segments < 1:
-            raise KitError(f'segments must be at least 1, not {self.segments}')
+        self.segments = kitmod.check_count(self.segments, 'segments', kitmod.MOST_SEGMENTS)
         self.w_nm = kitmod.to_nm(self.w, 'W')
         total_nm = kitmod.to_nm(self.l_total, 'l_total')
         lo_w, hi_w = (round(v * 1000) for v in self.spec.w_range)
@@ -55,6 +55,9 @@ class Stack:
         if not lo_w <= self.w_nm <= hi_w:
             raise KitError(f'{self.device}: W = {self.w} um is outside the kit range of '
                            f'{lo_w / 1000:g} to {hi_w / 1000:g} um per finger')
+        if total_nm > kitmod.MOST_SEGMENTS * hi_l:
+            raise KitError(f'{self.device}: l_total = {self.l_total} um is longer than {kitmod.MOST_SEGMENTS} '
+                           f'segments of the kit limit of {hi_l / 1000:g} um, the longest stack sevstack builds')
         l_nm = total_nm / self.segments
         if l_nm > hi_l or l_nm < lo_l or l_nm != int(l_nm) or int(l_nm) % kitmod.GRID_NM:
             raise KitError(self._length_error(total_nm, l_nm, lo_l, hi_l))
@@ -62,7 +65,7 @@ class Stack:
 
     def _length_error(self, total_nm, l_nm, lo_l, hi_l):
         smallest = None
-        for count in range(max(1, math.ceil(total_nm / hi_l)), total_nm // lo_l + 1):
+        for count in range(max(1, math.ceil(total_nm / hi_l)), min(total_nm // lo_l, kitmod.MOST_SEGMENTS) + 1):
             if total_nm % count == 0 and (total_nm // count) % kitmod.GRID_NM == 0:
                 smallest = count
                 break

@@ -1,14 +1,14 @@
 """Placement of primitives and subcells, the top cell's ports and the three writers."""
 
 import os
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
+from . import kit as kitmod
 from . import lef as lefmod
 from . import netlist
-from .kit import KitError, check_name
+from .kit import MOST_DEVICES, KitError, check_cell_name, check_mapping, check_name, check_net, shown
 from .mirror import Mirror
 from .pair import ArrayPrimitive, Single
 from .route import Drawing
@@ -16,6 +16,8 @@ from .stack import Stack
 
 BUILD = Path(os.environ.get('SEVSTACK_BUILD', Path(__file__).resolve().parents[1] / 'build'))
 GAP = 2000
+DIRECTIONS = ('INPUT', 'OUTPUT', 'INOUT', 'POWER', 'GROUND')
+SUFFIXES = {'gds': '.gds', 'spice': '.spice', 'lef': '.lef'}
 
 
 class Subcell:
@@ -23,11 +25,16 @@ class Subcell:
 
     ring = None          # the ring of a child is checked in the child
 
-    def __init__(self, cell, name, /, **nets):
+    def __init__(self, cell, name=None, /, *order, **nets):
+        if isinstance(cell, (ArrayPrimitive, Mirror, Stack)):
+            raise KitError(f'a subcell must be a Tiler, not {shown(cell)}; place a primitive with Tiler.place')
         if not isinstance(cell, Tiler):
-            raise KitError(f'a subcell must be a Tiler, not {cell!r}')
+            raise KitError(f'a subcell must be a Tiler, not {shown(cell)}')
         self.cell = cell
         self.name = check_name(name, 'subcell name')
+        if order:
+            raise KitError(f'subcell {self.name} takes its nets by port name ({", ".join(cell.ports[:2])}=..., ...), '
+                           f'not in order as {", ".join(map(shown, order))}')
         if not cell.ports:
             raise KitError(f'{cell.name} has no ports, so subcell {self.name} would connect to nothing')
         unknown = [port for port in nets if port not in cell.ports]
@@ -36,7 +43,7 @@ class Subcell:
         missing = [port for port in cell.ports if port not in nets]
         if missing:
             raise KitError(f'port {", ".join(missing)} of {cell.name} is given no net on subcell {self.name}')
-        self.nets = {port: check_name(nets[port], f'net on {self.name}.{port}') for port in cell.ports}
+        self.nets = {port: check_net(nets[port], f'net on {self.name}.{port}') for port in cell.ports}
 
     def devices(self):
         return [netlist.Call(self.name, self.cell.name, dict(self.nets))]
@@ -54,8 +61,10 @@ class Subcell:
 
 class Tiler:
     def __init__(self, name, ports=(), directions=None, generator='sevstack'):
-        self.name = check_name(name, 'cell name')
-        self.ports = [check_name(port, 'port') for port in ports]
+        self.name = check_cell_name(name)
+        if isinstance(ports, str) or not isinstance(ports, (tuple, list)):
+            raise KitError(f'ports of {name} must be a tuple or list of port names, not {shown(ports)}')
+        self.ports = [check_net(port, 'port') for port in ports]
 
         # SPICE ignores case, so vdd and VDD are one port.
         seen = set()
@@ -65,7 +74,16 @@ class Tiler:
                                f'even when case is ignored')
             seen.add(port.lower())
 
-        self.directions = dict(directions or {})
+        self.directions = dict(check_mapping(directions or {}, f'directions of {name}', 'ports to directions'))
+        for port, direction in self.directions.items():
+            if port not in self.ports:
+                raise KitError(f'directions of {name} name {shown(port)}, which is no port of the cell')
+            if direction not in DIRECTIONS:
+                raise KitError(f'direction of port {port} of {name} must be one of {", ".join(DIRECTIONS)}, '
+                               f'not {shown(direction)}')
+        if not isinstance(generator, str) or not generator or '\n' in generator:
+            raise KitError(f'generator of {name} must be the one-line name of the script that describes it, '
+                           f'not {shown(generator)}')
         self.generator = generator
         self.primitives = []
         self.routed = False
@@ -74,11 +92,22 @@ class Tiler:
         for primitive in primitives:
             if isinstance(primitive, Stack):
                 primitive = Single(primitive)
+            if isinstance(primitive, Tiler):
+                raise KitError(f'the cell {primitive.name} cannot be placed in {self.name} as it is; place it as '
+                               f"Subcell({primitive.name}, 'instance name', port=net, ...)")
             if not isinstance(primitive, (ArrayPrimitive, Mirror, Subcell)):
-                raise KitError(f'cannot place {primitive!r}')
+                raise KitError(f'cannot place {shown(primitive)} in {self.name}; place a Single, Pair, Mirror '
+                               f'or Subcell')
+            count = self.device_count() + primitive_count(primitive)
+            if count > MOST_DEVICES:
+                raise KitError(f'{self.name} would hold {count} devices and instances, more than the '
+                               f'{MOST_DEVICES} sevstack writes in a cell')
             self.primitives.append(primitive)
             self.routed = False
         return self
+
+    def device_count(self):
+        return sum(primitive_count(primitive) for primitive in self.primitives)
 
     def devices(self):
         return [device for primitive in self.primitives for device in primitive.devices()]
@@ -136,6 +165,17 @@ class Tiler:
                 raise KitError(f'net {clash[0]} of {self.name} is also an inner net of a stack, and the two '
                                f'would join; rename the net')
 
+        # NETS THAT DIFFER IN CASE ALONE
+        # Every SPICE reader folds case, so OUT and out are one net.
+        spellings = {}
+        for net in list(self.ports) + [net for device in self.devices() for net in device.nets.values()] + \
+                [primitive.ring_net for primitive in self.primitives if primitive.ring is not None]:
+            spellings.setdefault(net.lower(), set()).add(net)
+        for names in spellings.values():
+            if len(names) > 1:
+                raise KitError(f'nets {" and ".join(sorted(names))} of {self.name} differ only in case, and SPICE '
+                               f'reads them as one net; spell them alike or rename one')
+
         # TERMINALS ON EVERY NET
         reached = {}
         for device in self.devices():
@@ -143,13 +183,67 @@ class Tiler:
                 reached.setdefault(net, []).append(f'{device.name}.{terminal}')
         for primitive in self.primitives:
             if primitive.ring is not None:
-                reached.setdefault(primitive.ring.net, []).append(f'the ring of {"/".join(primitive.names)}')
+                reached.setdefault(primitive.ring_net, []).append(f'the ring of {"/".join(primitive.names)}')
         for port in self.ports:
             if port not in reached:
                 raise KitError(f'port {port} of {self.name} is on no net of the cell')
         for net, terminals in reached.items():
             if len(set(terminals)) < 2 and net not in self.ports:
                 raise KitError(f'net {net} is unconnected: only {terminals[0]} reaches it, and it is no port')
+
+        # A PATH TO A PORT FROM EVERY NET
+        # A net on gates, bulks and rings alone has no DC voltage; ngspice may then fail to converge
+        # and still exit 0.
+        for group in self.conducting_groups():
+            if not group & set(self.ports):
+                nets = sorted(group)
+                terminals = sorted({terminal for net in nets for terminal in reached[net]})
+                listed = ', '.join(terminals[:4]) + (f' and {len(terminals) - 4} more' if len(terminals) > 4 else '')
+                raise KitError(f'net{"s" if len(nets) > 1 else ""} {", ".join(nets)} of {self.name} '
+                               f'{"join" if len(nets) > 1 else "joins"} no port through a channel, so nothing '
+                               f'sets {"their" if len(nets) > 1 else "its"} voltage ({listed}); make one a port '
+                               f'or drive it through a drain or source')
+
+    def conducting_groups(self):
+        """Nets of this cell in groups joined in DC, through channels and through paths inside subcells."""
+        kit = kitmod.load()
+        parent = {}
+
+        def find(net):
+            parent.setdefault(net, net)
+            while parent[net] != net:
+                parent[net] = parent[parent[net]]
+                net = parent[net]
+            return net
+
+        def join(first, second):
+            parent[find(first)] = find(second)
+
+        for port in self.ports:
+            find(port)
+        for primitive in self.primitives:
+            if isinstance(primitive, Subcell):
+                for group in primitive.cell.port_groups():
+                    nets = [primitive.nets[port] for port in sorted(group)]
+                    for net in nets:
+                        join(nets[0], net)
+                continue
+            if primitive.ring is not None:
+                find(primitive.ring_net)
+            for device in primitive.devices():
+                for net in device.nets.values():
+                    find(net)
+                if kit.device(device.model).kind == 'mos':
+                    join(device.nets['d'], device.nets['s'])
+        groups = {}
+        for net in parent:
+            groups.setdefault(find(net), set()).add(net)
+        return sorted(groups.values(), key=sorted)
+
+    def port_groups(self):
+        """Ports of this cell that a path inside it joins, a set each."""
+        ports = set(self.ports)
+        return [group & ports for group in self.conducting_groups() if group & ports]
 
     # DRAWING
     def route(self):
@@ -166,6 +260,16 @@ class Tiler:
         if shared:
             raise KitError(f'nets {", ".join(shared)} join placed primitives, and sevstack does not route '
                            f'between primitives yet')
+
+        # Every ptap ring of a cell ties one p-substrate
+        substrate = {}
+        for primitive in self.primitives:
+            if primitive.stack.spec.polarity == 'n':
+                substrate.setdefault(primitive.ring_net, []).append('/'.join(primitive.names))
+        if len(substrate) > 1:
+            given = ', '.join(f'{"/".join(names)} on {net}' for net, names in sorted(substrate.items()))
+            raise KitError(f'the ptap rings of {self.name} all tie the one p-substrate, so they must be one net, '
+                           f'not {given}')
 
         self.layout = db.Layout()
         self.layout.dbu = 0.001
@@ -201,35 +305,109 @@ class Tiler:
         return (x2 - x1) * (y2 - y1) / 1e6
 
     # WRITERS
-    def _target(self, path, suffix):
-        if not self.routed:
-            raise KitError(f'{self.name} must be routed before it is written')
-        return self._path(path, suffix)
-
+    # Each file goes first to a hidden name in its folder and is moved into place once every file
+    # of the call is written; a failure removes what the call made, folders included.
     def _path(self, path, suffix):
-        path = Path(path) if path else BUILD / self.name / f'{self.name}{suffix}'
-        path.parent.mkdir(parents=True, exist_ok=True)
+        if path is None:
+            path = BUILD / self.name / f'{self.name}{suffix}'
+        elif isinstance(path, (str, os.PathLike)) and os.fspath(path):
+            path = Path(path)
+        else:
+            raise KitError(f'the {suffix[1:]} file of {self.name} needs a file path, not {shown(path)}')
+        if path.is_dir():
+            raise KitError(f'{path} is a folder, so the {suffix[1:]} file of {self.name} cannot take its place; '
+                           f'give a file path')
+        for folder in path.parents:
+            if folder.exists():
+                if not folder.is_dir():
+                    raise KitError(f'{path} lies under {folder}, which is a file and not a folder')
+                break
         return path
 
-    def _write_text(self, path, text):
-        with tempfile.NamedTemporaryFile('w', dir=path.parent, delete=False, suffix='.tmp') as handle:
-            handle.write(text)
-        os.replace(handle.name, path)
-        return path
+    def _view(self, view, path):
+        if view not in SUFFIXES:
+            raise KitError(f'{self.name} has no view {shown(view)}; the views are {", ".join(SUFFIXES)}')
+        if view == 'spice':
+            children = [(cell.name, cell.ports, cell.devices()) for cell in self.check().hierarchy()[:-1]]
+            text = netlist.spice(self.name, self.ports, self.devices(), self.generator, children)
+        else:
+            if not self.routed:
+                raise KitError(f'{self.name} must be routed before it is written')
+            if view == 'lef':
+                text = lefmod.abstract(self.name, self.bbox, self.port_shapes, self.directions, self.generator)
+        path = self._path(path, SUFFIXES[view])
+        if view == 'gds':
+            return path, self._write_layout
+        return path, lambda temporary: temporary.write_text(text)
+
+    def _write_layout(self, temporary):
+        options = db.SaveLayoutOptions()
+        options.format = 'GDS2'
+        self.layout.write(str(temporary), options)
+
+    def _write(self, files):
+        """files: [(path, write)], write(temporary) making one file; returns the paths."""
+        paths = [path for path, _ in files]
+        if len({path.resolve() for path in paths}) < len(paths):
+            raise KitError(f'two views of {self.name} would be written to one file')
+        made, written, placed = [], [], []
+        try:
+            for path in paths:
+                missing = [folder for folder in [path.parent, *path.parent.parents] if not folder.exists()]
+                for folder in reversed(missing):
+                    folder.mkdir()
+                    made.append(folder)
+            for path, write in files:
+                temporary = path.with_name(f'.tmp{os.getpid()}.{path.name}')
+                written.append(temporary)
+                write(temporary)
+            for path, temporary in zip(paths, written):
+                os.replace(temporary, path)
+                placed.append(path)
+        except BaseException as error:
+            for file in written + placed:
+                if file.is_file():
+                    file.unlink()
+            for folder in reversed(made):
+                if folder.is_dir() and not any(folder.iterdir()):
+                    folder.rmdir()
+            if isinstance(error, (OSError, RuntimeError)):
+                where = getattr(error, 'filename', None) or paths[len(placed)]
+                reason = getattr(error, 'strerror', None) or str(error)
+                raise KitError(f'cannot write {where} for {self.name}: {reason}') from None
+            raise
+        return paths
+
+    def write(self, folder=None, views=('gds', 'spice', 'lef')):
+        """Every view into folder, or none of them: {view: path}."""
+        if isinstance(views, str) or not isinstance(views, (tuple, list)) or not views:
+            raise KitError(f'views of {self.name} must be a tuple of views such as gds, spice and lef, '
+                           f'not {shown(views)}')
+        if folder is None:
+            folder = BUILD / self.name
+        elif not isinstance(folder, (str, os.PathLike)) or not os.fspath(folder):
+            raise KitError(f'the folder of {self.name} must be a path, not {shown(folder)}')
+        files = [self._view(view, Path(folder) / f'{self.name}{SUFFIXES.get(view, "")}') for view in views]
+        return dict(zip(views, self._write(files)))
 
     def write_gds(self, path=None):
-        path = self._target(path, '.gds')
-        temporary = path.with_suffix('.tmp.gds')
-        self.layout.write(str(temporary))
-        os.replace(temporary, path)
-        return path
+        return self._write([self._view('gds', path)])[0]
 
     def write_spice(self, path=None):
         """The netlist comes from the description, so it can be written before route()."""
-        children = [(cell.name, cell.ports, cell.devices()) for cell in self.check().hierarchy()[:-1]]
-        text = netlist.spice(self.name, self.ports, self.devices(), self.generator, children)
-        return self._write_text(self._path(path, '.spice'), text)
+        return self._write([self._view('spice', path)])[0]
 
     def write_lef(self, path=None):
-        path = self._target(path, '.lef')
-        return self._write_text(path, lefmod.abstract(self.name, self.bbox, self.port_shapes, self.directions, self.generator))
+        return self._write([self._view('lef', path)])[0]
+
+
+def primitive_count(primitive):
+    """Kit devices and subcell instances that a placed primitive writes."""
+    if isinstance(primitive, Subcell):
+        return 1
+    if isinstance(primitive, Mirror):
+        return sum(primitive.strings(name) for name in primitive.names) * primitive.unit.segments
+    count = len(primitive.names) * primitive.stack.segments * primitive.parallel
+    if primitive.dummies:
+        count += 2 * primitive.dummies * len(primitive.plan())
+    return count

@@ -1,6 +1,6 @@
 import pytest
 
-from sevstack import Single, Stack, Tiler, pcell
+from sevstack import GuardRing, Single, Stack, Tiler, pcell
 from sevstack.route import TRACK_PITCH, VIA_PAD, assign_tracks
 
 NETS = dict(s='vdd', g='vg', d='vd', b='vdd')
@@ -14,7 +14,8 @@ def test_kit_edge_builds(tmp_path, w, l_total):
     path, _ = pcell.segment(stack.spec, stack.w_nm, stack.l_nm)
     assert path.is_file()
 
-    cell = Tiler('edge', ports=('vdd', 'vg', 'vd')).place(Single(stack, nets=NETS)).route()
+    single = Single(stack, ring=GuardRing('nwell_tie'), nets=NETS)
+    cell = Tiler('edge', ports=('vdd', 'vg', 'vd')).place(single).route()
     assert cell.write_gds(tmp_path / 'edge.gds').is_file()
 
 
@@ -30,7 +31,8 @@ def test_past_kit_edge_is_refused(refused, w, l_total, match):
 def test_net_on_one_terminal_is_refused(refused, tmp_path):
     stack = Stack('sg13_hv_pmos', w=1.2, l_total=9.6, segments=1)
     with refused('net vd is unconnected'):
-        cell = Tiler('loose', ports=('vdd', 'vg')).place(Single(stack, nets=NETS)).route()
+        single = Single(stack, ring=GuardRing('nwell_tie'), nets=NETS)
+        cell = Tiler('loose', ports=('vdd', 'vg')).place(single).route()
         cell.write_gds(tmp_path / 'loose.gds')
 
 

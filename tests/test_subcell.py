@@ -13,8 +13,8 @@ def inverter(name='inverter'):
     pmos = Stack('sg13_hv_pmos', w=1, l_total=2, segments=2, name='MP')
     nmos = Stack('sg13_hv_nmos', w=1, l_total=2, segments=2, name='MN')
     return Tiler(name, ports=INVERTER_PORTS).place(
-        Single(pmos, nets=dict(s='vdd', g='a', d='y', b='vdd')),
-        Single(nmos, nets=dict(s='vss', g='a', d='y', b='vss')))
+        Single(pmos, ring=GuardRing('nwell_tie'), nets=dict(s='vdd', g='a', d='y', b='vdd')),
+        Single(nmos, ring=GuardRing('ptap'), nets=dict(s='vss', g='a', d='y', b='vss')))
 
 
 def buffer(child=None):

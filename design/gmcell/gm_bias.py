@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sevstack import Mirror, Single, Stack, Tiler  # noqa: E402
+from sevstack import KitError, Mirror, Single, Stack, Tiler  # noqa: E402
 
 import m1_pair  # noqa: E402
 from gm_triode import NMOS, PMOS, single  # noqa: E402
@@ -76,8 +76,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument('--out', default='build/gm_bias')
     args = parser.parse_args()
-    cell = describe()
-    path = cell.write_spice(Path(args.out) / 'gm_bias.spice')
+    try:
+        cell = describe()
+        path = cell.write(args.out, views=('spice',))['spice']
+    except KitError as error:
+        sys.exit(f'gm_bias: {error}')
     print(f'gm_bias: {len(cell.devices())} devices in {path}')
 
 

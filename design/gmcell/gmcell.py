@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sevstack import Subcell, Tiler  # noqa: E402
+from sevstack import KitError, Subcell, Tiler  # noqa: E402
 
 import gm_bias  # noqa: E402
 import gm_triode  # noqa: E402
@@ -31,8 +31,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument('--out', default='build/gmcell')
     args = parser.parse_args()
-    cell = describe()
-    path = cell.write_spice(Path(args.out) / 'gmcell.spice')
+    try:
+        cell = describe()
+        path = cell.write(args.out, views=('spice',))['spice']
+    except KitError as error:
+        sys.exit(f'gmcell: {error}')
     print(f'gmcell: {len(cell.devices())} instances in {path}')
 
 

@@ -42,11 +42,11 @@ def main():
     parser.add_argument('--segments', type=int, default=SEGMENTS)
     parser.add_argument('--out', default='build/m1_pair')
     args = parser.parse_args()
-    cell = build(args.segments)
-    out = Path(args.out)
-    cell.write_gds(out / 'm1_pair.gds')
-    cell.write_spice(out / 'm1_pair.spice')
-    cell.write_lef(out / 'm1_pair.lef')
+    try:
+        cell = build(args.segments)
+        cell.write(args.out)
+    except KitError as error:
+        sys.exit(f'm1_pair: {error}')
     print(f'm1_pair: {len(cell.devices())} devices, {cell.area_um2:.0f} um2, {len(pcell.CALLS)} PCell calls')
 
 
