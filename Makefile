@@ -6,6 +6,8 @@ CELLS := m1_pair
 NETLISTS := gm_triode gm_bias gmcell
 GENERATORS := $(wildcard design/gmcell/*.py) $(wildcard sevstack/*.py)
 
+.DELETE_ON_ERROR:
+
 .PHONY: gmcell test drawn signoff hand optable nodeset bench-times venv views clean
 
 gmcell: venv $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) $(foreach cell,$(NETLISTS),build/$(cell)/$(cell).spice)

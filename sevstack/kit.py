@@ -192,7 +192,7 @@ def shown(value):
         return f'a {kind}'
     text = repr(value)
     if re.search(r' at 0x[0-9a-fA-F]+>$', text):
-        return f'a {kind}'
+        return f'{"an" if kind[0] in "aeiouAEIOU" else "a"} {kind}'
     return text if len(text) <= 80 else f'{text[:77]}...'
 
 

@@ -33,7 +33,8 @@ class Subcell:
         self.cell = cell
         self.name = check_name(name, 'subcell name')
         if order:
-            raise KitError(f'subcell {self.name} takes its nets by port name ({", ".join(cell.ports[:2])}=..., ...), '
+            example = ', '.join(f'{port}=...' for port in cell.ports[:2])
+            raise KitError(f'subcell {self.name} takes its nets by port name ({example}, ...), '
                            f'not in order as {", ".join(map(shown, order))}')
         if not cell.ports:
             raise KitError(f'{cell.name} has no ports, so subcell {self.name} would connect to nothing')
@@ -194,9 +195,10 @@ class Tiler:
         # A PATH TO A PORT FROM EVERY NET
         # A net on gates, bulks and rings alone has no DC voltage; ngspice may then fail to converge
         # and still exit 0.
+        inner = {net for primitive in self.primitives for net in primitive.inner_nets()}
         for group in self.conducting_groups():
             if not group & set(self.ports):
-                nets = sorted(group)
+                nets = sorted(group - inner) or sorted(group)
                 terminals = sorted({terminal for net in nets for terminal in reached[net]})
                 listed = ', '.join(terminals[:4]) + (f' and {len(terminals) - 4} more' if len(terminals) > 4 else '')
                 raise KitError(f'net{"s" if len(nets) > 1 else ""} {", ".join(nets)} of {self.name} '

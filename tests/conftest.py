@@ -6,14 +6,29 @@ import subprocess
 from contextlib import contextmanager
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 os.environ.setdefault('PDK_ROOT', '/opt/pdk')
 
 from sevstack import KitError, drawn, pcell, tiler  # noqa: E402
 from sevstack import kit as kitmod  # noqa: E402
+from sevstack.route import ACTIV  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+
+
+
+def actives_beyond_latchup_reach(cell):
+    """Active of the routed cell's first array that lies farther than rule LU.a from its ring."""
+    layout = cell.layout
+    child = layout.cell(f'{cell.name}_0')
+    layer = layout.find_layer(*ACTIV)
+    ring = db.Region(child.shapes(layer))
+    actives = db.Region(child.begin_shapes_rec(layer)) - ring
+    assert not ring.is_empty() and not actives.is_empty()
+    reach = round(kitmod.load().rule('LU_a') * 1000)
+    return actives - ring.sized(reach)
 
 
 @pytest.fixture(scope='session')

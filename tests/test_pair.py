@@ -1,11 +1,10 @@
 import re
 
-import klayout.db as db
 import pytest
+from conftest import actives_beyond_latchup_reach
 
 from sevstack import GuardRing, Pair, Stack, Tiler, pcell
 from sevstack import kit as kitmod
-from sevstack.route import ACTIV
 
 N = 52
 
@@ -26,17 +25,6 @@ def m1_like(m1_design, segments, w=None, pattern='ABBA'):
 
 def route(m1_design, pair, name):
     return Tiler(name, ports=m1_design.PORTS).place(pair).route()
-
-
-def actives_beyond_latchup_reach(cell):
-    layout = cell.layout
-    child = layout.cell(f'{cell.name}_0')
-    layer = layout.find_layer(*ACTIV)
-    ring = db.Region(child.shapes(layer))
-    actives = db.Region(child.begin_shapes_rec(layer)) - ring
-    assert not ring.is_empty() and not actives.is_empty()
-    reach = round(kitmod.load().rule('LU_a') * 1000)
-    return actives - ring.sized(reach)
 
 
 # PATTERNS AND NETS

@@ -27,8 +27,8 @@ def input_pair(segments=SEGMENTS):
 
 
 def describe(segments=SEGMENTS):
-    if isinstance(segments, bool) or not isinstance(segments, int) or segments % 4:
-        raise KitError(f'm1_pair needs a segment count that is a multiple of four, not {segments!r}')
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 4 or segments % 4:
+        raise KitError(f'm1_pair needs a segment count that is a positive multiple of four, not {segments!r}')
     return Tiler('m1_pair', ports=PORTS, directions=DIRECTIONS,
                  generator='design/gmcell/m1_pair.py').place(input_pair(segments))
 
