@@ -162,8 +162,49 @@ check(), which route() runs as well, on the cell and on every cell below it:
 - every port is on a net of the cell,
 - every net reaches at least two terminals or is a port,
 - no two instances share a name, with case ignored,
-- no given net or port has the name of an inner net of a stack (such as M5A_n3), which would join them.
+- no given net or port has the name of an inner net of a stack (such as M5A_n3), which would join them,
+- no two nets differ only in case, because every SPICE reader folds case (OUT and out are one net),
+- every net reaches a port through the channels of the cell's devices, where a subcell joins two of
+  its ports if a path of channels inside it does. A net on gates, bulks and rings alone has no DC
+  voltage, and ngspice can then fail to converge and still exit 0 with a wrong figure.
+
+The signoff command does not judge gates that float in the schematic too, so this check of the
+netlist is the one that stands for it.
 
 Only route() refuses a net shared between two primitives, because the routing between primitives is not
 built yet. write_gds() and write_lef() still need route(), and placing another primitive after route()
 means that the cell must be routed again.
+
+## Refused inputs
+
+Every value that sevstack cannot build raises KitError, with a message that names the value and what
+was expected, before any PCell is drawn and without leaving a file behind. The generators under
+design/gmcell print the message and exit with status 1. tests/test_inputs.py holds a case for each
+rule below.
+
+- A net or port named gnd, in any case, is refused, because ngspice ties it to node 0 in every
+  subcircuit.
+- A cell named like a subcircuit or model of the kit's ngspice libraries (sg13_hv_nmos, rhigh, ptap1)
+  is refused, because it would replace the kit's model in every netlist that includes it.
+- The stacks of one array share a well, so they must share a bulk net, and a ring's net must be that
+  bulk. A ring given without a net takes the bulk of each array that it is given to, so one GuardRing
+  object can serve several arrays.
+- route() refuses an array without a ring, whose well or substrate would have no tie, and ptap rings
+  of one cell on different nets, because they all tie the one p-substrate.
+- A Single, like a Pair, is refused when not even one segment fits between its dummies within rule
+  LU.a of the ring.
+- Lists where a mapping is expected (nets, drains, directions), ports given as None or as one string,
+  directions that name no port or no LEF direction, subcell nets given in order, and a Tiler placed
+  without Subcell are refused by name.
+- An output path that is a folder, that lies under a file or that cannot be written is refused. Every
+  file of one call is written under a hidden name and moved into place once all are written, so a
+  failure leaves neither a temporary file nor a part of the views. `Tiler.write(folder)` writes the
+  GDS, SPICE and LEF of a cell in this way, and m1_pair.py uses it. Files take the mode of the umask.
+
+| count | largest |
+|---|---|
+| segments of a stack | 1000 |
+| l_total of a stack | 1000 segments of the kit's longest L |
+| parallel strings, and ratio x parallel of a mirror stack | 1000 |
+| dummies a row end | 4 |
+| kit devices and subcell instances of one cell | 100000 |
