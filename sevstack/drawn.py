@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import pcell
-from .kit import KitError
+from .kit import KitError, shown
 from .pair import ArrayPrimitive
 from .route import ACTIV, GATPOLY
 from .stack import SEGMENT_TURN
@@ -134,7 +134,7 @@ def check(tiler, path):
         raise KitError(f'{tiler.name} places no array, so there is nothing to check')
     for primitive in tiler.primitives:
         if not isinstance(primitive, ArrayPrimitive):
-            raise KitError(f'the check of drawn segments knows no primitive {primitive!r}')
+            raise KitError(f'the check of drawn segments knows no primitive {shown(primitive)}')
         primitive.check_drawable()
     layout, top = read(path, tiler.name)
     problems, claimed = [], db.Region()

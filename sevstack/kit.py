@@ -135,14 +135,14 @@ def _load(name, root):
 # NAMES
 def check_kit_name(name):
     if not isinstance(name, str) or not name:
-        raise KitError(f'kit must be the name of an installed kit such as {DEFAULT_KIT!r}, not {name!r}')
+        raise KitError(f'kit must be the name of an installed kit such as {DEFAULT_KIT!r}, not {shown(name)}')
     return name
 
 
 def check_name(value, what):
     """A name that the netlist, the GDS and the LEF all read as one word."""
     if not isinstance(value, str) or not SAFE_NAME.fullmatch(value):
-        raise KitError(f'{what} {value!r} must begin with a letter and hold only letters, digits and underscores')
+        raise KitError(f'{what} {shown(value)} must begin with a letter and hold only letters, digits and underscores')
     return value
 
 
@@ -167,7 +167,7 @@ def check_cell_name(value, what='cell name'):
 def check_count(value, what, most=None):
     """A whole number of at least 1, such as a count of strings or units, and at most most."""
     if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
-        raise KitError(f'{what} must be a whole number of at least 1, not {value!r}')
+        raise KitError(f'{what} must be a whole number of at least 1, not {shown(value)}')
     if most is not None and value > most:
         raise KitError(f'{what} must be a whole number of at most {most}, not {value!r}')
     return int(value)
@@ -199,7 +199,7 @@ def shown(value):
 def to_nm(value, what):
     """A length in um as a whole number of nm on the kit's grid."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise KitError(f'{what} must be a number of um, not {value!r}')
+        raise KitError(f'{what} must be a number of um, not {shown(value)}')
     if not math.isfinite(value) or value <= 0:
         raise KitError(f'{what} must be a positive length, not {value!r}')
     nm = round(value * 1000)

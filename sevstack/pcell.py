@@ -49,18 +49,32 @@ def segment(device, w_nm, l_nm, klayout='klayout'):
         raise kitmod.KitError(f'{klayout} is not on PATH, so the kit PCells cannot be drawn')
 
     kit = kitmod.load()
+    made = [folder for folder in [target.parent, *target.parent.parents] if not folder.exists()]
     target.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        _draw(klayout, kit, device, w_nm, l_nm, name, target)
+    except BaseException:
+        for folder in made:
+            if folder.is_dir() and not any(folder.iterdir()):
+                folder.rmdir()
+        raise
+    return target, name
+
+
+def _draw(klayout, kit, device, w_nm, l_nm, name, target):
     with tempfile.TemporaryDirectory(dir=target.parent) as work:
         script = Path(work) / 'draw.py'
         script.write_text(_SCRIPT)
         out = Path(work) / f'{name}.gds'
         args = f'w={w_nm / 1000:g}u,l={l_nm / 1000:g}u,ng=1'
         env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_dir), HOME=work)
-        run = subprocess.run([klayout, '-zz', '-rd', f'args={args}', '-rd', f'pcell={device.pcell}',
-                              '-rd', f'name={name}', '-rd', f'out={out}', '-r', str(script)],
-                             capture_output=True, text=True, env=env, timeout=300)
         CALLS.append((device.pcell, args))
+        try:
+            run = subprocess.run([klayout, '-zz', '-rd', f'args={args}', '-rd', f'pcell={device.pcell}',
+                                  '-rd', f'name={name}', '-rd', f'out={out}', '-r', str(script)],
+                                 capture_output=True, text=True, env=env, timeout=300)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise kitmod.KitError(f'klayout could not draw {name}: {error}') from None
         if run.returncode or not out.is_file():
             raise kitmod.KitError(f'klayout could not draw {name}: {run.stdout[-400:]} {run.stderr[-400:]}')
         os.replace(out, target)
-    return target, name

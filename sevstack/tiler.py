@@ -88,6 +88,9 @@ class Tiler:
         self.generator = generator
         self.primitives = []
         self.routed = False
+        self.layout = None
+        self.bbox = None
+        self.port_shapes = {}
 
     def place(self, *primitives):
         for primitive in primitives:
@@ -303,6 +306,8 @@ class Tiler:
 
     @property
     def area_um2(self):
+        if not self.routed:
+            raise KitError(f'{self.name} must be routed before its area is known')
         x1, y1, x2, y2 = self.bbox
         return (x2 - x1) * (y2 - y1) / 1e6
 
