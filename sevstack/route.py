@@ -2,6 +2,8 @@
 
 import klayout.db as db
 
+from .kit import GRID_NM
+
 # LAYERS (GDS layer, datatype)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -75,19 +77,24 @@ class Drawing:
         count = max(1, (length - CONT_SIZE) // CONT_PITCH + 1)
         span = (count - 1) * CONT_PITCH + CONT_SIZE
         if x2 - x1 >= y2 - y1:
-            start, y = x1 + (length - span) // 2, (y1 + y2) // 2
+            start, y = x1 + on_grid((length - span) // 2), on_grid((y1 + y2) // 2)
             for index in range(count):
                 self.square(CONT, start + index * CONT_PITCH + CONT_SIZE // 2, y, CONT_SIZE)
         else:
-            start, x = y1 + (length - span) // 2, (x1 + x2) // 2
+            start, x = y1 + on_grid((length - span) // 2), on_grid((x1 + x2) // 2)
             for index in range(count):
                 self.square(CONT, x, start + index * CONT_PITCH + CONT_SIZE // 2, CONT_SIZE)
 
     def port(self, spec, name, x1, y1, x2, y2):
         self.box(spec, x1, y1, x2, y2)
         self.box(PIN[spec], x1, y1, x2, y2)
-        text = db.Text(name, db.Trans(db.Vector((x1 + x2) // 2, (y1 + y2) // 2)))
+        text = db.Text(name, db.Trans(db.Vector(on_grid((x1 + x2) // 2), on_grid((y1 + y2) // 2))))
         self.cell.shapes(self.layer(LABEL[spec])).insert(text)
+
+
+def on_grid(value):
+    """value in nm, rounded down onto the kit grid."""
+    return value // GRID_NM * GRID_NM
 
 
 def assign_tracks(spans, space=TRACK_PITCH - VIA_PAD):

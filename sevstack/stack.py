@@ -8,7 +8,7 @@ import klayout.db as db
 from . import kit as kitmod
 from . import pcell
 from .route import (CONT, CONT_SIZE, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, TGO, TRACK_PITCH,
-                    VIA_PAD, Drawing, assign_tracks)
+                    VIA_PAD, Drawing, assign_tracks, on_grid)
 
 KitError = kitmod.KitError
 
@@ -257,7 +257,7 @@ class SegmentArray:
         return drawing
 
     def gate_y(self, name, bottom):
-        middle = bottom + self.length // 2
+        middle = bottom + on_grid(self.length // 2)
         if len(self.names) == 1:
             return middle
         return middle - GATE_SPLIT if name == self.names[0] else middle + GATE_SPLIT
@@ -272,7 +272,7 @@ class SegmentArray:
         name = self.label(row, column)
         if name is None:
             side = 'left' if column < self.dummies else 'right'
-            y = bottom + self.length // 2
+            y = bottom + on_grid(self.length // 2)
         else:
             side = 'left'
             y = self.gate_y(name, bottom)

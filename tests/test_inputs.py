@@ -1,10 +1,12 @@
 import errno
 import os
+import re
 import stat
 import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 from conftest import ROOT, actives_beyond_latchup_reach
 
@@ -524,3 +526,47 @@ def test_generator_output_under_a_file(tmp_path, script):
     assert result.stderr.startswith(f'{cell}: ') and 'lies under' in result.stderr
     assert 'Traceback' not in result.stderr
     assert sorted(path.name for path in tmp_path.iterdir()) == ['taken']
+
+
+# SHAPES ON THE KIT GRID
+# W and L that are odd multiples of the 5 nm grid put half-grid centres in the ring contacts and
+# gate pads unless they are snapped.
+def off_grid(cell):
+    """Points of sevstack's own shapes and placements off the grid; the kit segment cells are the kit's."""
+    layout = cell.layout
+    kit_cells = {index for index in range(layout.cells()) if re.fullmatch(r'(pmos|nmos)HV_w\d+_l\d+',
+                                                                          layout.cell(index).name)}
+    places = []
+    for index in range(layout.cells()):
+        if index in kit_cells:
+            continue
+        own = layout.cell(index)
+        for instance in own.each_inst():
+            shift = instance.trans.disp
+            if shift.x % 5 or shift.y % 5:
+                places.append((own.name, 'placement', shift.x, shift.y))
+        for layer in layout.layer_indexes():
+            for shape in own.shapes(layer).each():
+                if shape.is_text():
+                    points = [db.Point(shape.text.x, shape.text.y)]
+                else:
+                    points = list(shape.polygon.each_point_hull())
+                places += [(own.name, layout.get_info(layer).to_s(), point.x, point.y) for point in points
+                           if point.x % 5 or point.y % 5]
+    return places
+
+
+@pytest.mark.parametrize('device, kind, w, dummies', [
+    ('sg13_hv_pmos', 'nwell_tie', 6.605, 1), ('sg13_hv_nmos', 'ptap', 1.005, 2)], ids=['pmos', 'nmos'])
+def test_single_of_odd_sizes_on_grid(build, device, kind, w, dummies):
+    stack = Stack(device, w=w, l_total=19.99, segments=2)
+    single = Single(stack, dummies=dummies, ring=GuardRing(kind), nets=dict(s='s', g='g', d='d', b='b'))
+    cell = Tiler('odd', ports=('s', 'g', 'd', 'b')).place(single).route()
+    assert off_grid(cell) == []
+
+
+def test_pair_of_odd_sizes_on_grid(build):
+    pair = Pair(Stack('sg13_hv_pmos', w=1.205, l_total=39.98, segments=4), ring=GuardRing('nwell_tie'), nets={
+        'MA': dict(s='vdd', g='a', d='x', b='vdd'), 'MB': dict(s='vdd', g='b', d='y', b='vdd')})
+    cell = Tiler('odd', ports=('vdd', 'a', 'b', 'x', 'y')).place(pair).route()
+    assert off_grid(cell) == []

@@ -192,7 +192,15 @@ rule below.
 - route() refuses an array without a ring, whose well or substrate would have no tie, and ptap rings
   of one cell on different nets, because they all tie the one p-substrate.
 - A Single, like a Pair, is refused when not even one segment fits between its dummies within rule
-  LU.a of the ring.
+  LU.a of the ring. The kit's DRC deck (LU.a is in its maximal rule deck, LU.b for NMOS in the main
+  one) found no latch-up error on a Single of PMOS or NMOS at the widest accepted W with two dummies
+  (6.6 um) nor one 5 nm step past it, and none on an ABBA Pair at its widest W (5.365 um) and one step
+  past. The limit keeps the 0.5 um margin of the row plan, and an array of many rows first breaks
+  LU.a at 6.805 um, where the middle of a row lies 20 um from the side of the ring (kit DRC runs of
+  2026-12-23 on scratch cells).
+- Every shape and placement that sevstack draws is on the 5 nm grid, also where W or L is an odd
+  multiple of 5 nm, because the ring contacts and gate pads are centred by rounding down onto the
+  grid. The same DRC runs found 888 off-grid contacts on a ring before this was done.
 - Lists where a mapping is expected (nets, drains, directions), ports given as None or as one string,
   directions that name no port or no LEF direction, subcell nets given in order, and a Tiler placed
   without Subcell are refused by name.
