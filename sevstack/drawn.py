@@ -13,6 +13,7 @@ from .kit import KitError, shown
 from .pair import ArrayPrimitive
 from .route import ACTIV, GATPOLY
 from .stack import SEGMENT_TURN
+from .tiler import Tiler
 
 
 def _um(value):
@@ -130,6 +131,8 @@ def check_array(layout, top, child_name, primitive):
 
 def check(tiler, path):
     """Problems of the GDS at path against the description in tiler (placed, not routed)."""
+    if not isinstance(tiler, Tiler):
+        raise KitError(f'the description to check must be a Tiler, not {shown(tiler)}')
     if not tiler.primitives:
         raise KitError(f'{tiler.name} places no array, so there is nothing to check')
     for primitive in tiler.primitives:

@@ -12,6 +12,7 @@ from pathlib import Path
 GRID_NM = 5
 DEFAULT_KIT = 'ihp-sg13g2'
 SAFE_NAME = re.compile(r'[A-Za-z][A-Za-z0-9_]*')
+SEGMENT_CELL = re.compile(r'(pmosHV|nmosHV|pmos|nmos|cmim)_w\d+_l\d+', re.IGNORECASE)   # pcell.cell_name
 GROUND_NAMES = ('gnd',)  # ngspice ties these to node 0 in every subcircuit
 
 # UPPER BOUNDS
@@ -19,6 +20,7 @@ MOST_SEGMENTS = 1000     # a series stack
 MOST_STRINGS = 1000      # parallel strings of one stack
 MOST_DUMMIES = 4         # a row end
 MOST_DEVICES = 100000    # kit devices and subcell instances of one cell
+MOST_NAME = 64           # characters of a name, so that every derived file and instance name stays short
 
 
 class KitError(ValueError):
@@ -68,6 +70,9 @@ class Kit:
         self.klayout_dir = self.root / 'libs.tech' / 'klayout'
         self.models_dir = self.root / 'libs.tech' / 'ngspice' / 'models'
         tech_json = self.klayout_dir / 'python' / 'sg13g2_pycell_lib' / 'sg13g2_tech.json'
+        if not tech_json.is_file() and self.root.is_dir():
+            raise KitError(f'kit {name!r} under {root} is no SG13G2 kit such as {DEFAULT_KIT!r}: it has no '
+                           f'{tech_json.name}, from which sevstack reads the device ranges and rules')
         if not tech_json.is_file():
             raise KitError(f'kit {name!r} is not installed: {tech_json} is missing')
         try:
@@ -104,11 +109,18 @@ class Kit:
         return self.devices[name]
 
     def model_names(self):
-        """Every subcircuit and model name of the kit's ngspice libraries, in lower case."""
+        """Every subcircuit and model name that a netlist can reach in the kit, in lower case.
+
+        The kit's .spiceinit puts the SPICE views of the standard and IO cells on the source path
+        beside the device models, and LVS may take subcircuits from the kit's CDL views.
+        """
         if self._models is None:
             pattern = re.compile(r'^\s*\.(?:subckt|model)\s+(\S+)', re.IGNORECASE | re.MULTILINE)
+            files = sorted(self.models_dir.glob('*'))
+            for view in ('spice', 'cdl'):
+                files += sorted(self.root.glob(f'libs.ref/*/{view}/*'))
             names = set()
-            for path in sorted(self.models_dir.glob('*')):
+            for path in files:
                 if path.is_file():
                     names |= {name.lower() for name in pattern.findall(path.read_text(errors='replace'))}
             if not names:
@@ -143,6 +155,9 @@ def check_name(value, what):
     """A name that the netlist, the GDS and the LEF all read as one word."""
     if not isinstance(value, str) or not SAFE_NAME.fullmatch(value):
         raise KitError(f'{what} {shown(value)} must begin with a letter and hold only letters, digits and underscores')
+    if len(value) > MOST_NAME:
+        raise KitError(f'{what} {shown(value)} has {len(value)} characters, more than the {MOST_NAME} '
+                       f'sevstack takes')
     return value
 
 
@@ -158,6 +173,9 @@ def check_net(value, what):
 def check_cell_name(value, what='cell name'):
     """A subcircuit name that replaces no model of the kit."""
     check_name(value, what)
+    if SEGMENT_CELL.fullmatch(value):
+        raise KitError(f'{what} {value!r} is the name that sevstack gives a kit segment cell in the GDS, and the '
+                       f'two cells would clash; rename the cell')
     if value.lower() in load().model_names():
         raise KitError(f'{what} {value!r} is the name of a model of kit {DEFAULT_KIT}, and a subcircuit of that '
                        f'name would replace the model in every netlist that includes it; rename the cell')
@@ -189,17 +207,26 @@ def shown(value):
         names = getattr(value, 'names', None)
         if isinstance(names, list) and all(isinstance(each, str) for each in names):
             return f'the {kind} {"/".join(names)}'
-        return f'a {kind}'
+        return f'{"an" if kind[0] in "aeiouAEIOU" else "a"} {kind}'
+    if isinstance(value, (list, tuple, set)) and len(value) <= 8:
+        inner = ', '.join(shown(each) for each in value)
+        return {list: f'[{inner}]', tuple: f'({inner}{"," if len(value) == 1 else ""})'}.get(type(value), f'{{{inner}}}')
+    if isinstance(value, dict) and len(value) <= 8:
+        return '{' + ', '.join(f'{shown(key)}: {shown(each)}' for key, each in value.items()) + '}'
     text = repr(value)
-    if re.search(r' at 0x[0-9a-fA-F]+>$', text):
+    if re.search(r' at 0x[0-9a-fA-F]+>', text):
         return f'{"an" if kind[0] in "aeiouAEIOU" else "a"} {kind}'
     return text if len(text) <= 80 else f'{text[:77]}...'
 
 
 def to_nm(value, what):
     """A length in um as a whole number of nm on the kit's grid."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise KitError(f'{what} must be a number of um, not {shown(value)}')
+    try:
+        value = float(value)
+    except OverflowError:
+        raise KitError(f'{what} = {shown(value)} um is no length that sevstack can build') from None
     if not math.isfinite(value) or value <= 0:
         raise KitError(f'{what} must be a positive length, not {value!r}')
     nm = round(value * 1000)

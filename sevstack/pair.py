@@ -49,8 +49,8 @@ class ArrayPrimitive:
             self.connect(name, **terminals)
 
     def connect(self, name, **terminals):
-        if name not in self.names:
-            raise KitError(f'{name} is not a stack of this array ({", ".join(self.names)})')
+        if not isinstance(name, str) or name not in self.names:
+            raise KitError(f'{shown(name)} is not a stack of this array ({", ".join(self.names)})')
         unknown = set(terminals) - set(TERMINALS)
         if unknown:
             raise KitError(f'{name} has no terminal {", ".join(sorted(unknown))}')
@@ -115,6 +115,43 @@ class ArrayPrimitive:
             raise KitError(f'the drawing of parallel strings is not built yet, so the {self.parallel} strings '
                            f'of {"/".join(self.names)} can be netlisted but not routed')
 
+    def check_drawn_nets(self):
+        """Nets that the drawing of this array joins, which are fewer than a netlist can.
+
+        Each gate has its own Metal3 column and each stack end its own track in one end channel, and
+        only the ring joins the channels, so a gate on any other terminal, or a net on stack ends in
+        two channels, would be two nets in the GDS and one in the netlist.
+        """
+        self.check_nets()
+        title = '/'.join(self.names)
+        ring = self.ring_net
+        gates = {}
+        for name in self.names:
+            gates.setdefault(self.nets[name]['g'], []).append(name)
+        others = {}
+        for name in self.names:
+            for terminal in ('d', 's', 'b'):
+                others.setdefault(self.nets[name][terminal], []).append(f'{name}.{terminal}')
+        for net, names in gates.items():
+            joined = [f'{name}.g' for name in names[1:]] + others.get(net, []) + (['the ring'] if net == ring else [])
+            if joined:
+                raise KitError(f'the drawing of {title} gives the gate of {names[0]} its own column, and joining '
+                               f'its net {net} to {", ".join(joined)} is not built yet; the array can be '
+                               f'netlisted but not routed')
+        array = self.array()
+        channels = {}
+        for name, label in zip(self.names, self.labels()):
+            chain = array.chain(label)
+            row, _, entry = chain[0]
+            channels.setdefault(self.nets[name]['s'], set()).add(row if entry == 'bottom' else row + 1)
+            row, _, entry = chain[-1]
+            channels.setdefault(self.nets[name]['d'], set()).add(row + 1 if entry == 'bottom' else row)
+        for net, found in sorted(channels.items()):
+            if net != ring and len(found) > 1:
+                raise KitError(f'the drawing of {title} puts the stack ends on {net} in {len(found)} channels, '
+                               f'and joining them off the ring is not built yet; the array can be netlisted but '
+                               f'not routed')
+
     def array(self):
         rows = self.plan()
         nets = {}
@@ -132,8 +169,8 @@ class ArrayPrimitive:
     # GEOMETRY
     def draw(self, layout, cell):
         """Draw into cell; returns the port shapes {net: (layer, box)} and the drawing, and sets bbox."""
-        self.check_nets()
         self.check_drawable()
+        self.check_drawn_nets()
         array = self.array()
         labels = self.labels()
         width = array.width

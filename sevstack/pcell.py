@@ -6,6 +6,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+import klayout.db as db
+
 from . import kit as kitmod
 
 BUILD = Path(os.environ.get('SEVSTACK_BUILD', Path(__file__).resolve().parents[1] / 'build'))
@@ -43,22 +45,39 @@ def segment(device, w_nm, l_nm, klayout='klayout'):
                               f'is outside the kit range')
     name = cell_name(device, w_nm, l_nm)
     target = BUILD / 'pcells' / f'{name}.gds'
-    if target.is_file():
+    if target.is_dir():
+        raise kitmod.KitError(f'{target} is a folder, where the cache of kit segments keeps the GDS of {name}')
+    if _holds(target, name):
         return target, name
     if shutil.which(klayout) is None:
         raise kitmod.KitError(f'{klayout} is not on PATH, so the kit PCells cannot be drawn')
 
+    # A cached file that cannot be read, or lacks its cell, is drawn again
     kit = kitmod.load()
     made = [folder for folder in [target.parent, *target.parent.parents] if not folder.exists()]
-    target.parent.mkdir(parents=True, exist_ok=True)
     try:
+        target.parent.mkdir(parents=True, exist_ok=True)
         _draw(klayout, kit, device, w_nm, l_nm, name, target)
-    except BaseException:
+    except BaseException as error:
         for folder in made:
             if folder.is_dir() and not any(folder.iterdir()):
                 folder.rmdir()
+        if isinstance(error, OSError):
+            raise kitmod.KitError(f'cannot keep the kit segment {name} under {target.parent}: '
+                                  f'{error.strerror or error}') from None
         raise
     return target, name
+
+
+def _holds(path, name):
+    if not path.is_file():
+        return False
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError:
+        return False
+    return layout.has_cell(name)
 
 
 def _draw(klayout, kit, device, w_nm, l_nm, name, target):

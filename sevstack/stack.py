@@ -62,6 +62,7 @@ class Stack:
         if l_nm > hi_l or l_nm < lo_l or l_nm != int(l_nm) or int(l_nm) % kitmod.GRID_NM:
             raise KitError(self._length_error(total_nm, l_nm, lo_l, hi_l))
         self.l_nm = int(l_nm)
+        self._made = True
 
     def _length_error(self, total_nm, l_nm, lo_l, hi_l):
         smallest = None
@@ -78,6 +79,13 @@ class Stack:
         if smallest is not None:
             text += f'; the smallest valid count is {smallest}'
         return text
+
+    def __setattr__(self, key, value):
+        # Arrays and their drawings read the sizes once, so a changed stack would split netlist and GDS
+        if getattr(self, '_made', False):
+            raise KitError(f'the stack {self.name} cannot be changed once made; make a new Stack with {key} = '
+                           f'{kitmod.shown(value)}')
+        super().__setattr__(key, value)
 
     @property
     def l(self):

@@ -87,6 +87,7 @@ class Tiler:
                            f'not {shown(generator)}')
         self.generator = generator
         self.primitives = []
+        self._count = 0
         self.routed = False
         self.layout = None
         self.bbox = None
@@ -102,16 +103,17 @@ class Tiler:
             if not isinstance(primitive, (ArrayPrimitive, Mirror, Subcell)):
                 raise KitError(f'cannot place {shown(primitive)} in {self.name}; place a Single, Pair, Mirror '
                                f'or Subcell')
-            count = self.device_count() + primitive_count(primitive)
+            count = self._count + primitive_count(primitive)
             if count > MOST_DEVICES:
                 raise KitError(f'{self.name} would hold {count} devices and instances, more than the '
                                f'{MOST_DEVICES} sevstack writes in a cell')
             self.primitives.append(primitive)
+            self._count = count
             self.routed = False
         return self
 
     def device_count(self):
-        return sum(primitive_count(primitive) for primitive in self.primitives)
+        return self._count
 
     def devices(self):
         return [device for primitive in self.primitives for device in primitive.devices()]
@@ -125,15 +127,15 @@ class Tiler:
             if cell in path:
                 loop = path[path.index(cell):] + [cell]
                 raise KitError(f'{cell.name} holds itself through {" > ".join(each.name for each in loop)}')
-            known = by_name.get(cell.name.lower())
-            if known is cell:
+            known = by_name.setdefault(cell.name.lower(), cell)
+            if known is not cell:
+                raise KitError(f'two different cells are named {known.name} and {cell.name}, and a netlist can '
+                               f'hold only one subcircuit of that name')
+            if cell in order:
                 return
-            if known is not None:
-                raise KitError(f'two different cells are named {cell.name}, and a netlist can hold only one')
             for primitive in cell.primitives:
                 if isinstance(primitive, Subcell):
                     visit(primitive.cell, path + [cell])
-            by_name[cell.name.lower()] = cell
             order.append(cell)
 
         visit(self, [])
@@ -160,14 +162,16 @@ class Tiler:
             seen[key] = device.name
 
         # INNER NETS
-        given = {port.lower() for port in self.ports}
+        given_spelled = set(self.ports)
         for primitive in self.primitives:
-            given |= {net.lower() for net in primitive.given_nets()}
+            given_spelled |= primitive.given_nets()
+        given = {net.lower() for net in given_spelled}
         for primitive in self.primitives:
             clash = sorted(net for net in primitive.inner_nets() if net.lower() in given)
             if clash:
-                raise KitError(f'net {clash[0]} of {self.name} is also an inner net of a stack, and the two '
-                               f'would join; rename the net')
+                spelled = sorted(net for net in given_spelled if net.lower() == clash[0].lower())[0]
+                raise KitError(f'net {spelled} of {self.name} is the inner net {clash[0]} of a stack, and SPICE '
+                               f'would join the two; rename the net')
 
         # NETS THAT DIFFER IN CASE ALONE
         # Every SPICE reader folds case, so OUT and out are one net.
@@ -265,6 +269,8 @@ class Tiler:
         if shared:
             raise KitError(f'nets {", ".join(shared)} join placed primitives, and sevstack does not route '
                            f'between primitives yet')
+        for primitive in self.primitives:
+            primitive.check_drawn_nets()
 
         # Every ptap ring of a cell ties one p-substrate
         substrate = {}
@@ -302,12 +308,31 @@ class Tiler:
         self.bbox = (min(b[0] for b in boxes), min(b[1] for b in boxes),
                      max(b[2] for b in boxes), max(b[3] for b in boxes))
         self.routed = True
+        self._drawn = self._description()
         return self
+
+    def _description(self):
+        """What the drawing rests on: nets, devices, rings and rows of every primitive."""
+        parts = [tuple(self.ports), tuple(sorted(self.directions.items()))]
+        for primitive in self.primitives:
+            ring = primitive.ring
+            parts.append((type(primitive).__name__, tuple(primitive.names), repr(primitive.devices()),
+                          ring and (ring.kind, primitive.ring_net), getattr(primitive, 'pattern', None),
+                          repr(primitive.rows)))
+        return repr(parts)
+
+    def _check_routed(self):
+        if not self.routed:
+            raise KitError(f'{self.name} must be routed before it is written')
+        if self._description() != self._drawn:
+            raise KitError(f'the description of {self.name} has changed since route(), so its drawing no longer '
+                           f'matches its netlist; route it again')
 
     @property
     def area_um2(self):
         if not self.routed:
             raise KitError(f'{self.name} must be routed before its area is known')
+        self._check_routed()
         x1, y1, x2, y2 = self.bbox
         return (x2 - x1) * (y2 - y1) / 1e6
 
@@ -317,19 +342,30 @@ class Tiler:
     def _path(self, path, suffix):
         if path is None:
             path = BUILD / self.name / f'{self.name}{suffix}'
-        elif isinstance(path, (str, os.PathLike)) and os.fspath(path):
-            path = Path(path)
-        else:
+        elif not isinstance(path, (str, os.PathLike)) or not os.fspath(path):
             raise KitError(f'the {suffix[1:]} file of {self.name} needs a file path, not {shown(path)}')
+        elif str(os.fspath(path)).endswith(os.sep):
+            raise KitError(f'{os.fspath(path)} names a folder, so the {suffix[1:]} file of {self.name} cannot be '
+                           f'written to it; give a file path')
+        path = Path(path).expanduser()
         if path.is_dir():
             raise KitError(f'{path} is a folder, so the {suffix[1:]} file of {self.name} cannot take its place; '
                            f'give a file path')
-        for folder in path.parents:
-            if folder.exists():
-                if not folder.is_dir():
-                    raise KitError(f'{path} lies under {folder}, which is a file and not a folder')
-                break
+        self.check_folder(path.parent)
         return path
+
+    def check_folder(self, folder):
+        """Refuses a folder for the views that is a file or lies under one, before anything is drawn."""
+        if not isinstance(folder, (str, os.PathLike)) or not os.fspath(folder):
+            raise KitError(f'the folder of {self.name} must be a path, not {shown(folder)}')
+        folder = Path(folder).expanduser()
+        for each in [folder, *folder.parents]:
+            if each.exists():
+                if not each.is_dir():
+                    where = 'is' if each == folder else f'lies under {each}, which is'
+                    raise KitError(f'{folder} {where} a file and not a folder')
+                break
+        return folder
 
     def _view(self, view, path):
         if view not in SUFFIXES:
@@ -338,8 +374,7 @@ class Tiler:
             children = [(cell.name, cell.ports, cell.devices()) for cell in self.check().hierarchy()[:-1]]
             text = netlist.spice(self.name, self.ports, self.devices(), self.generator, children)
         else:
-            if not self.routed:
-                raise KitError(f'{self.name} must be routed before it is written')
+            self._check_routed()
             if view == 'lef':
                 text = lefmod.abstract(self.name, self.bbox, self.port_shapes, self.directions, self.generator)
         path = self._path(path, SUFFIXES[view])
@@ -364,8 +399,8 @@ class Tiler:
                 for folder in reversed(missing):
                     folder.mkdir()
                     made.append(folder)
-            for path, write in files:
-                temporary = path.with_name(f'.tmp{os.getpid()}.{path.name}')
+            for index, (path, write) in enumerate(files):
+                temporary = path.with_name(f'.sevstack{os.getpid()}_{index}.tmp')
                 written.append(temporary)
                 write(temporary)
             for path, temporary in zip(paths, written):
@@ -373,13 +408,20 @@ class Tiler:
                 placed.append(path)
         except BaseException as error:
             for file in written + placed:
-                if file.is_file():
+                try:
                     file.unlink()
+                except OSError:
+                    pass
             for folder in reversed(made):
-                if folder.is_dir() and not any(folder.iterdir()):
+                try:
                     folder.rmdir()
+                except OSError:
+                    pass
             if isinstance(error, (OSError, RuntimeError)):
-                where = getattr(error, 'filename', None) or paths[len(placed)]
+                where = getattr(error, 'filename', None) or paths[min(len(placed), len(paths) - 1)]
+                for path, temporary in zip(paths, written):
+                    if str(where) == str(temporary):
+                        where = path
                 reason = getattr(error, 'strerror', None) or str(error)
                 raise KitError(f'cannot write {where} for {self.name}: {reason}') from None
             raise
@@ -390,11 +432,8 @@ class Tiler:
         if isinstance(views, str) or not isinstance(views, (tuple, list)) or not views:
             raise KitError(f'views of {self.name} must be a tuple of views such as gds, spice and lef, '
                            f'not {shown(views)}')
-        if folder is None:
-            folder = BUILD / self.name
-        elif not isinstance(folder, (str, os.PathLike)) or not os.fspath(folder):
-            raise KitError(f'the folder of {self.name} must be a path, not {shown(folder)}')
-        files = [self._view(view, Path(folder) / f'{self.name}{SUFFIXES.get(view, "")}') for view in views]
+        folder = self.check_folder(BUILD / self.name if folder is None else folder)
+        files = [self._view(view, folder / f'{self.name}{SUFFIXES.get(view, "")}') for view in views]
         return dict(zip(views, self._write(files)))
 
     def write_gds(self, path=None):

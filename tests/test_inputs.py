@@ -7,10 +7,12 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import numpy
 import pytest
 from conftest import ROOT, actives_beyond_latchup_reach
 
-from sevstack import pcell, tiler
+from sevstack import drawn, pcell, tiler
+from sevstack import kit as kitmod
 from sevstack import GuardRing, Mirror, Pair, Single, Stack, Subcell, Tiler
 
 PMOS = dict(device='sg13_hv_pmos', w=1.2, l_total=9.6 * 4, segments=4)
@@ -285,7 +287,7 @@ def test_write_into_a_folder(refused, build, routed):
 def test_write_under_a_file(refused, build, routed):
     cell = routed()
     (build / 'notes').write_text('a file\n')
-    with refused(r'notes/deeper/t.lef lies under .*notes, which is a file and not a folder'):
+    with refused(r'notes/deeper lies under .*notes, which is a file and not a folder'):
         cell.write_lef(build / 'notes' / 'deeper' / 't.lef')
 
 
@@ -325,17 +327,21 @@ def test_read_only_folder(refused, build, monkeypatch, routed):
 
 
 def test_generator_that_fails_after_its_gds_leaves_no_view(build, monkeypatch, m1_design):
-    real = Path.write_text
+    real = os.replace
+    moved = []
 
-    def no_lef(self, text):
-        if self.name.endswith('.lef'):
-            raise OSError(errno.EDQUOT, 'Disk quota exceeded', str(self))
-        return real(self, text)
-    monkeypatch.setattr(Path, 'write_text', no_lef)
+    def third_fails(source, target):
+        if Path(target).parent == out and len(moved) == 2:
+            raise OSError(errno.EDQUOT, 'Disk quota exceeded')
+        real(source, target)
+        if Path(target).parent == out:
+            moved.append(Path(target).name)
     out = build / 'm1_pair'
+    monkeypatch.setattr(tiler.os, 'replace', third_fails)
     monkeypatch.setattr(sys, 'argv', ['m1_pair.py', '--segments', '4', '--out', str(out)])
     with pytest.raises(SystemExit, match=r'^m1_pair: cannot write .*m1_pair.lef for m1_pair: Disk quota exceeded$'):
         m1_design.main()
+    assert moved == ['m1_pair.gds', 'm1_pair.spice']
     assert not out.exists(), sorted(out.rglob('*'))
 
 
@@ -570,3 +576,183 @@ def test_pair_of_odd_sizes_on_grid(build):
         'MA': dict(s='vdd', g='a', d='x', b='vdd'), 'MB': dict(s='vdd', g='b', d='y', b='vdd')})
     cell = Tiler('odd', ports=('vdd', 'a', 'b', 'x', 'y')).place(pair).route()
     assert off_grid(cell) == []
+
+
+# SECOND PROBE
+# Inputs from a second probe of the library, each as a user would write it.
+def test_ancestor_and_descendant_of_one_name(refused, tmp_path):
+    child = Tiler('amp', ports=('a', 'y', 'vss')).place(nmos('M', dict(s='vss', g='a', d='y', b='vss')))
+    parent = Tiler('amp', ports=('a', 'y', 'vss')).place(Subcell(child, 'x1', a='a', y='y', vss='vss'))
+    with refused('two different cells are named amp and amp'):
+        parent.write_spice(tmp_path / 'amp.spice')
+    middle = Tiler('mid', ports=('a', 'y', 'vss')).place(Subcell(child, 'x1', a='a', y='y', vss='vss'))
+    top = Tiler('Amp', ports=('a', 'y', 'vss')).place(Subcell(middle, 'x1', a='a', y='y', vss='vss'))
+    with refused('two different cells are named Amp and amp'):
+        top.write_spice(tmp_path / 'top.spice')
+
+
+@pytest.mark.parametrize('nets, match', [
+    (dict(s='vss', g='d', d='d', b='vss'), 'joining its net d to M.d is not built yet'),
+    (dict(s='vss', g='vss', d='d', b='vss'), r'joining its net vss to M.s, M.b, the ring is not built yet'),
+], ids=['diode', 'gate-on-source'])
+def test_single_with_its_gate_on_another_terminal(refused, nets, match):
+    single = nmos('M', nets, ring=GuardRing('ptap'))
+    ports = sorted(set(nets.values()))
+    with refused(match):
+        Tiler('t', ports=ports).place(single).route()
+
+
+@pytest.mark.parametrize('gates, match', [
+    (('vin', 'vin'), 'joining its net vin to MB.g'),
+    (('db', 'da'), 'joining its net db to MB.d'),
+], ids=['common-gate', 'cross-coupled'])
+def test_pair_with_its_gates_joined(refused, gates, match):
+    pair = Pair(Stack(**PMOS), ring=GuardRing('nwell_tie'), nets={
+        'MA': dict(s='vdd', g=gates[0], d='da', b='vdd'), 'MB': dict(s='vdd', g=gates[1], d='db', b='vdd')})
+    with refused(match):
+        Tiler('t', ports=sorted({'vdd', 'da', 'db', *gates})).place(pair).route()
+
+
+def test_stack_ends_of_one_net_in_two_channels(refused):
+    single = Single(Stack('sg13_hv_nmos', w=1, l_total=6, segments=3), ring=GuardRing('ptap'),
+                    nets=dict(s='x', g='g', d='x', b='vss'))
+    assert single.plan() == ['AAA']
+    with refused('the drawing of M puts the stack ends on x in 2 channels'):
+        Tiler('t', ports=('x', 'g', 'vss')).place(single).route()
+
+
+def test_common_source_in_one_channel_is_drawn(build):
+    pair = Pair(Stack(**NMOS), ring=GuardRing('ptap'), nets={
+        'MA': dict(s='tail', g='inp', d='da', b='vss'), 'MB': dict(s='tail', g='inn', d='db', b='vss')})
+    cell = Tiler('t', ports=('tail', 'inp', 'inn', 'da', 'db', 'vss')).place(pair).route()
+    assert set(cell.port_shapes) == {'tail', 'inp', 'inn', 'da', 'db', 'vss'}
+
+
+def test_connect_after_route(refused, build):
+    pair = Pair(Stack(**PMOS), ring=GuardRing('nwell_tie'), nets={
+        'MA': dict(s='vdd', g='vinp', d='da', b='vdd'), 'MB': dict(s='vdd', g='vinn', d='db', b='vdd')})
+    cell = Tiler('t', ports=('vdd', 'vinp', 'vinn', 'da', 'db')).place(pair).route()
+    pair.connect('MA', g='vinn').connect('MB', g='vinp')
+    with refused('the description of t has changed since route'):
+        cell.write(build / 'views')
+    with refused('the description of t has changed since route'):
+        cell.area_um2
+    assert cell.route().write(build / 'views')['gds'].is_file()
+
+
+def test_stack_changed_once_made(refused):
+    stack = Stack(**UNIT)
+    with refused('the stack M cannot be changed once made; make a new Stack with segments = 4'):
+        stack.segments = 4
+    assert stack.segments == 2
+
+
+@pytest.mark.parametrize('name', ['sg13g2_inv_1', 'sg13g2_IOPadIn'])
+def test_cell_named_like_a_kit_library_cell(refused, name):
+    with refused(f"cell name '{name}' is the name of a model of kit ihp-sg13g2"):
+        Tiler(name)
+
+
+@pytest.mark.parametrize('name', ['nmosHV_w1200_l10000', 'PMOSHV_w300_l400'])
+def test_cell_named_like_a_segment_cell(refused, name):
+    with refused(f"cell name '{name}' is the name that sevstack gives a kit segment cell"):
+        Tiler(name)
+
+
+def test_name_past_its_bound(refused):
+    assert Tiler('a' * 64)
+    with refused("has 65 characters, more than the 64 sevstack takes"):
+        Tiler('a' * 65)
+    with refused("has 245 characters, more than the 64 sevstack takes"):
+        Tiler('a' * 245)
+
+
+def test_output_path_naming_a_folder(refused, routed):
+    with refused('out/ names a folder, so the spice file of t cannot be written to it'):
+        routed().write_spice('out/')
+
+
+def test_output_path_in_the_home_folder(routed, build, monkeypatch):
+    monkeypatch.setenv('HOME', str(build / 'home'))
+    path = routed().write_spice('~/cells/t.spice')
+    assert path == build / 'home' / 'cells' / 't.spice' and path.is_file()
+
+
+def test_build_folder_that_is_a_file(refused, build, monkeypatch):
+    build.parent.joinpath('taken').write_text('a file\n')
+    monkeypatch.setattr(pcell, 'BUILD', build.parent / 'taken')
+    cell = Tiler('t', ports=('vg', 'vd', 'vss')).place(nmos('M', NETS, ring=GuardRing('ptap')))
+    with refused('cannot keep the kit segment nmosHV_w1000_l1000 under .*taken/pcells'):
+        cell.route()
+
+
+def test_segment_cache_that_is_a_folder(refused, build):
+    (build / 'pcells' / 'nmosHV_w1000_l1000.gds').mkdir(parents=True)
+    cell = Tiler('t', ports=('vg', 'vd', 'vss')).place(nmos('M', NETS, ring=GuardRing('ptap')))
+    with refused('nmosHV_w1000_l1000.gds is a folder, where the cache of kit segments keeps the GDS'):
+        cell.route()
+
+
+def test_segment_cache_that_is_empty_is_drawn_again(build):
+    cached = build / 'pcells' / 'nmosHV_w1000_l1000.gds'
+    cached.parent.mkdir(parents=True)
+    cached.write_bytes(b'')
+    calls = len(pcell.CALLS)
+    cell = Tiler('t', ports=('vg', 'vd', 'vss')).place(nmos('M', NETS, ring=GuardRing('ptap'))).route()
+    assert len(pcell.CALLS) == calls + 1 and cached.stat().st_size > 0
+    assert cell.write_gds(build / 't.gds').is_file()
+
+
+def test_many_subcells_are_counted_once(refused):
+    child = Tiler('child', ports=('a', 'y', 'vss')).place(nmos('M', dict(s='vss', g='a', d='y', b='vss')))
+    calls = [Subcell(child, f'x{index}', a='a', y='y', vss='vss') for index in range(100001)]
+    top = Tiler('top', ports=('a', 'y', 'vss'))
+    with refused('top would hold 100001 devices and instances'):
+        top.place(*calls)
+    assert top.device_count() == 100000
+
+
+def test_drawn_check_of_a_generator_without_a_cell(capsys):
+    assert drawn.main([str(ROOT / 'tests' / 'cases' / 'describes_nothing.py'), 'none.gds']) == 1
+    assert capsys.readouterr().out == 'drawn: the description to check must be a Tiler, not None\n'
+
+
+@pytest.mark.parametrize('make, match', [
+    (lambda: Tiler('t').place([nmos('M', NETS)]), r'cannot place \[the Single M\] in t'),
+    (lambda: Single(Stack(**UNIT), ring=[GuardRing('ptap')]), r'ring must be a GuardRing or None, not \[a GuardRing\]'),
+    (lambda: Subcell(Tiler('child', ports=('a',)), Tiler('other')), 'subcell name the Tiler other must begin'),
+    (lambda: nmos('M', dict(s='vss', g=Tiler('other'), d='d', b='vss')), 'net on M.g the Tiler other must begin'),
+    (lambda: Pair(Stack(**PMOS), dummies=0).connect(Pair(Stack(**PMOS), dummies=0), d='x'),
+     r'the Pair MA/MB is not a stack of this array \(MA, MB\)'),
+    (lambda: Mirror(Stack(**UNIT), {'MA': nmos('M', NETS), 'MB': 1}, gate='vb', source='vss', bulk='vss'),
+     'ratio of MA must be a whole number of at least 1, not the Single M'),
+    (lambda: drawn.check(Tiler('t').place(Mirror(Stack(**UNIT), {'MA': 1, 'MB': 1}, gate='vb', source='vss',
+                                                 bulk='vss')), 'none.gds'),
+     'the check of drawn segments knows no primitive the Mirror MA/MB'),
+], ids=['list-placed', 'ring-in-a-list', 'subcell-swapped', 'cell-as-net', 'pair-as-stack-name',
+        'single-as-ratio', 'mirror-in-drawn-check'])
+def test_message_names_the_object(refused, make, match):
+    with refused(match):
+        make()
+
+
+def test_kit_folder_that_is_no_sg13g2_kit(refused, tmp_path):
+    (tmp_path / 'kits' / 'nokit').mkdir(parents=True)
+    with refused("kit 'nokit' under .*kits is no SG13G2 kit such as 'ihp-sg13g2'"):
+        kitmod.Kit('nokit', root=str(tmp_path / 'kits'))
+
+
+def test_numbers_of_numpy_and_huge_lengths(refused):
+    assert Stack('sg13_hv_pmos', w=numpy.float64(1.2), l_total=numpy.int64(20), segments=numpy.int64(2)).l == 10
+    with refused(r'l_total = 1000000000.* um is no length that sevstack can build'):
+        Stack('sg13_hv_pmos', w=1.2, l_total=10**400, segments=2)
+
+
+def test_generator_with_a_bad_folder_draws_nothing(tmp_path):
+    (tmp_path / 'taken').write_text('a file\n')
+    environment = dict(os.environ, SEVSTACK_BUILD=str(tmp_path / 'build'))
+    result = subprocess.run([sys.executable, str(ROOT / 'design' / 'gmcell' / 'm1_pair.py'),
+                             '--out', str(tmp_path / 'taken')], capture_output=True, text=True,
+                            env=environment, timeout=120)
+    assert result.returncode == 1 and result.stderr.endswith('taken is a file and not a folder\n')
+    assert sorted(path.name for path in tmp_path.iterdir()) == ['taken']

@@ -175,7 +175,7 @@ def test_net_named_like_an_inner_net(refused, tmp_path):
     cell = Tiler('t', ports=('vg', 'vss')).place(
         single('M', dict(s='vss', g='vg', d='M_N1', b='vss')),
         single('K', dict(s='vss', g='vg', d='M_N1', b='vss')))
-    with refused('net M_n1 of t is also an inner net of a stack'):
+    with refused('net M_N1 of t is the inner net M_n1 of a stack, and SPICE would join the two'):
         cell.write_spice(tmp_path / 't.spice')
 
 

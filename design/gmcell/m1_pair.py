@@ -43,8 +43,9 @@ def main():
     parser.add_argument('--out', default='build/m1_pair')
     args = parser.parse_args()
     try:
-        cell = build(args.segments)
-        cell.write(args.out)
+        cell = describe(args.segments)
+        cell.check_folder(args.out)
+        cell.route().write(args.out)
     except KitError as error:
         sys.exit(f'm1_pair: {error}')
     print(f'm1_pair: {len(cell.devices())} devices, {cell.area_um2:.0f} um2, {len(pcell.CALLS)} PCell calls')
