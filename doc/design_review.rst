@@ -149,6 +149,13 @@ We ran a second draw of our own, 40 damages of ten kinds (seed 4242, four of eac
 
 The same review found that the ring_removed fault also deleted the gate contacts of every segment. It now deletes only the ring's tie diffusion and the contacts on it, and still fails rule LU.a. Five inputs that the library accepted are now refused with a KitError before any PCell is drawn: a kit that is no name, a ring given by the name of its kind, a repeated port, a stack name that is no single netlist word, and a ring that does not suit its array (an n-well tie ring around NMOS, or a p-tap ring around PMOS). tests/test_inputs.py holds one case for each.
 
+Probe of the library's inputs
+-----------------------------
+
+A probe of about 70 bad or odd inputs on 089fd51 found about twenty that crashed with a plain Python error and about fifteen that got through, seven of them into a wrong netlist or GDS. The kinds were nets that SPICE merges (gnd, nets that differ only in case, a cell named like a kit model), nets that nothing drives, bulks off their ring's net, a Single drawn past rule LU.a, partial output and counts without a bound. Each kind is now mended as a whole, as described in "sevstack arrays", section Refused inputs, and tests/test_inputs.py holds the issue's example and at least one more case of each.
+
+We then ran a probe of our own, 171 library cases and 11 generator runs, on the repaired library. It found six more crashes (a 245-character cell name, a build folder that is a file, a PCell cache file that is empty or a folder, a quadratic count of 100,000 subcells and a generator whose describe() returns None) and twelve inputs accepted with a wrong result. The worst were a child and an ancestor of one name, which ngspice reads as one subcircuit with a warning and exit status 0, and arrays whose gate shares a net with a drain, a source or the other gate. The drawing gives each gate its own column, so a diode-connected Single came out as four nets in the GDS against three in the netlist. A connect() after route(), or a changed Stack, split the GDS from the netlist too, and the standard and IO cells of the kit were missing from the names a cell may not take. All of these are now refused, and a second run of the probe on 65f4bb4 found no crash, no file left by a refusal and no wrong result, apart from its own judgement cases that are now tests. The same probe's DRC runs found 888 off-grid contacts on a ring of W = 6.605 um, which is legal, and the ring contacts and gate pads are now snapped to the grid.
+
 Measured CI times
 -----------------
 

@@ -171,6 +171,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         tiler = load_generator(args.generator).describe()
+        if not isinstance(tiler, Tiler):
+            raise KitError(f'describe() of {args.generator} returned {shown(tiler)}, not the Tiler of its cell')
         problems = check(tiler, args.gds)
     except KitError as error:
         print(f'drawn: {error}')

@@ -208,11 +208,12 @@ def shown(value):
         if isinstance(names, list) and all(isinstance(each, str) for each in names):
             return f'the {kind} {"/".join(names)}'
         return f'{"an" if kind[0] in "aeiouAEIOU" else "a"} {kind}'
-    if isinstance(value, (list, tuple, set)) and len(value) <= 8:
+    if type(value) in (list, tuple, set) and len(value) <= 8:
         inner = ', '.join(shown(each) for each in value)
-        return {list: f'[{inner}]', tuple: f'({inner}{"," if len(value) == 1 else ""})'}.get(type(value), f'{{{inner}}}')
-    if isinstance(value, dict) and len(value) <= 8:
-        return '{' + ', '.join(f'{shown(key)}: {shown(each)}' for key, each in value.items()) + '}'
+        brackets = {list: '[]', tuple: '()', set: '{}'}[type(value)]
+        return f'the {kind} {brackets[0]}{inner}{brackets[1]}'
+    if type(value) is dict and len(value) <= 8:
+        return 'the dict {' + ', '.join(f'{shown(key)}: {shown(each)}' for key, each in value.items()) + '}'
     text = repr(value)
     if re.search(r' at 0x[0-9a-fA-F]+>', text):
         return f'{"an" if kind[0] in "aeiouAEIOU" else "a"} {kind}'

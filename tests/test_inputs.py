@@ -13,7 +13,7 @@ from conftest import ROOT, actives_beyond_latchup_reach
 
 from sevstack import drawn, pcell, tiler
 from sevstack import kit as kitmod
-from sevstack import GuardRing, Mirror, Pair, Single, Stack, Subcell, Tiler
+from sevstack import GuardRing, KitError, Mirror, Pair, Single, Stack, Subcell, Tiler
 
 PMOS = dict(device='sg13_hv_pmos', w=1.2, l_total=9.6 * 4, segments=4)
 NMOS = dict(PMOS, device='sg13_hv_nmos')
@@ -441,13 +441,13 @@ def test_devices_of_one_cell_past_their_bound(refused):
 # MALFORMED ARGUMENTS
 @pytest.mark.parametrize('make, match', [
     (lambda: Mirror(Stack(**UNIT), {'MA': 1, 'MB': 1}, gate='vb', source='vss', bulk='vss', drains=['vb', 'out']),
-     r"drains must be a mapping of each stack name to its drain net, not \['vb', 'out'\]"),
+     r"drains must be a mapping of each stack name to its drain net, not the list \['vb', 'out'\]"),
     (lambda: Single(Stack(**UNIT), nets=['vss', 'vg', 'vd', 'vss']),
-     r"the nets of M must be a mapping of terminals d, g, s and b to nets, not \['vss', 'vg', 'vd', 'vss'\]"),
+     r"the nets of M must be a mapping of terminals d, g, s and b to nets, not the list \['vss', 'vg', 'vd', 'vss'\]"),
     (lambda: Pair(Stack(**PMOS), dummies=0, nets=[('vdd', 'a', 'x', 'vdd')]),
      r'the nets of MA/MB must be a mapping of each stack name to its terminals'),
     (lambda: Pair(Stack(**PMOS), dummies=0, nets={'MA': ['vdd', 'a', 'x', 'vdd']}),
-     r"the nets of MA must be a mapping of terminals d, g, s and b to nets, not \['vdd'"),
+     r"the nets of MA must be a mapping of terminals d, g, s and b to nets, not the list \['vdd'"),
     (lambda: Pair(Stack(**PMOS), names='AB'),
      r"names of a pair must be a tuple of its two stack names, not 'AB'"),
     (lambda: Tiler('t', ports=None), 'ports of t must be a tuple or list of port names, not None'),
@@ -456,8 +456,8 @@ def test_devices_of_one_cell_past_their_bound(refused):
     (lambda: Tiler('t', ports=('a',), directions={'b': 'INPUT'}), "directions of t name 'b', which is no port"),
     (lambda: Tiler('t', ports=('a',), directions={'a': 'IN'}), "direction of port a of t must be one of INPUT"),
     (lambda: Stack(['sg13_hv_pmos'], w=1.2, l_total=9.6, segments=1),
-     r"device must be the name of a device of kit ihp-sg13g2, not \['sg13_hv_pmos'\]"),
-    (lambda: GuardRing(['ptap']), r"guard ring kind \['ptap'\] is unknown"),
+     r"device must be the name of a device of kit ihp-sg13g2, not the list \['sg13_hv_pmos'\]"),
+    (lambda: GuardRing(['ptap']), r"guard ring kind the list \['ptap'\] is unknown"),
 ], ids=['drains-list', 'single-nets-list', 'pair-nets-list', 'pair-terminals-list', 'names-string',
         'ports-none', 'ports-string', 'directions-list', 'direction-of-no-port', 'direction-unknown',
         'device-list', 'ring-kind-list'])
@@ -713,13 +713,16 @@ def test_many_subcells_are_counted_once(refused):
 
 
 def test_drawn_check_of_a_generator_without_a_cell(capsys):
-    assert drawn.main([str(ROOT / 'tests' / 'cases' / 'describes_nothing.py'), 'none.gds']) == 1
-    assert capsys.readouterr().out == 'drawn: the description to check must be a Tiler, not None\n'
+    generator = ROOT / 'tests' / 'cases' / 'describes_nothing.py'
+    assert drawn.main([str(generator), 'none.gds']) == 1
+    assert capsys.readouterr().out == f'drawn: describe() of {generator} returned None, not the Tiler of its cell\n'
+    with pytest.raises(KitError, match='the description to check must be a Tiler, not None'):
+        drawn.check(None, 'none.gds')
 
 
 @pytest.mark.parametrize('make, match', [
-    (lambda: Tiler('t').place([nmos('M', NETS)]), r'cannot place \[the Single M\] in t'),
-    (lambda: Single(Stack(**UNIT), ring=[GuardRing('ptap')]), r'ring must be a GuardRing or None, not \[a GuardRing\]'),
+    (lambda: Tiler('t').place([nmos('M', NETS)]), r'cannot place the list \[the Single M\] in t'),
+    (lambda: Single(Stack(**UNIT), ring=[GuardRing('ptap')]), r'ring must be a GuardRing or None, not the list \[a GuardRing\]'),
     (lambda: Subcell(Tiler('child', ports=('a',)), Tiler('other')), 'subcell name the Tiler other must begin'),
     (lambda: nmos('M', dict(s='vss', g=Tiler('other'), d='d', b='vss')), 'net on M.g the Tiler other must begin'),
     (lambda: Pair(Stack(**PMOS), dummies=0).connect(Pair(Stack(**PMOS), dummies=0), d='x'),

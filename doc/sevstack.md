@@ -201,13 +201,24 @@ rule below.
 - Every shape and placement that sevstack draws is on the 5 nm grid, also where W or L is an odd
   multiple of 5 nm, because the ring contacts and gate pads are centred by rounding down onto the
   grid. The same DRC runs found 888 off-grid contacts on a ring before this was done.
+- A cell named like a standard or IO cell of the kit, or like a kit segment cell of the GDS
+  (nmosHV_w1200_l10000), is refused, and so are two cells of one name anywhere in a hierarchy,
+  ancestors included.
+- route() refuses an array whose gate shares its net with another terminal or with the other gate,
+  and a net on stack ends in two channels, because the drawing joins neither yet. A diode-connected
+  Single can be netlisted but not routed.
+- Writing a GDS or LEF after the description has changed since route() is refused, and a Stack
+  cannot be changed once made.
 - Lists where a mapping is expected (nets, drains, directions), ports given as None or as one string,
   directions that name no port or no LEF direction, subcell nets given in order, and a Tiler placed
-  without Subcell are refused by name.
+  without Subcell are refused by name. A message names a sevstack object by its kind and name (the
+  Single M2A), also inside a list.
 - An output path that is a folder, that lies under a file or that cannot be written is refused. Every
   file of one call is written under a hidden name and moved into place once all are written, so a
   failure leaves neither a temporary file nor a part of the views. `Tiler.write(folder)` writes the
-  GDS, SPICE and LEF of a cell in this way, and m1_pair.py uses it. Files take the mode of the umask.
+  GDS, SPICE and LEF of a cell in this way, and m1_pair.py uses it. Files take the mode of the umask,
+  and m1_pair.py refuses a bad output folder before any PCell is drawn. A cached segment that cannot
+  be read is drawn again.
 
 | count | largest |
 |---|---|
@@ -216,3 +227,4 @@ rule below.
 | parallel strings, and ratio x parallel of a mirror stack | 1000 |
 | dummies a row end | 4 |
 | kit devices and subcell instances of one cell | 100000 |
+| characters of a name | 64 |
