@@ -154,7 +154,7 @@ Probe of the library's inputs
 
 A probe of about 70 bad or odd inputs on 089fd51 found about twenty that crashed with a plain Python error and about fifteen that got through, seven of them into a wrong netlist or GDS. The kinds were nets that SPICE merges (gnd, nets that differ only in case, a cell named like a kit model), nets that nothing drives, bulks off their ring's net, a Single drawn past rule LU.a, partial output and counts without a bound. Each kind is now mended as a whole, as described in "sevstack arrays", section Refused inputs, and tests/test_inputs.py holds the issue's example and at least one more case of each.
 
-We then ran a probe of our own, 171 library cases and 11 generator runs, on the repaired library. It found six more crashes (a 245-character cell name, a build folder that is a file, a PCell cache file that is empty or a folder, a quadratic count of 100,000 subcells and a generator whose describe() returns None) and twelve inputs accepted with a wrong result. The worst were a child and an ancestor of one name, which ngspice reads as one subcircuit with a warning and exit status 0, and arrays whose gate shares a net with a drain, a source or the other gate. The drawing gives each gate its own column, so a diode-connected Single came out as four nets in the GDS against three in the netlist. A connect() after route(), or a changed Stack, split the GDS from the netlist too, and the standard and IO cells of the kit were missing from the names a cell may not take. All of these are now refused, and a second run of the probe on 65f4bb4 found no crash, no file left by a refusal and no wrong result, apart from its own judgement cases that are now tests. The same probe's DRC runs found 888 off-grid contacts on a ring of W = 6.605 um, which is legal, and the ring contacts and gate pads are now snapped to the grid.
+We then ran a probe of our own, 171 library cases and 11 generator runs, on the repaired library. It found six more crashes (a 245-character cell name, a build folder that is a file, a PCell cache file that is empty or a folder, a quadratic count of 100,000 subcells and a generator whose describe() returns None) and twelve inputs accepted with a wrong result. The worst were a child and an ancestor of one name, which ngspice reads as one subcircuit with a warning and exit status 0, and arrays whose gate shares a net with a drain, a source or the other gate. The drawing gives each gate its own column, so a diode-connected Single came out as four nets in the GDS against three in the netlist. A connect() after route(), or a changed Stack, split the GDS from the netlist too, and the standard and IO cells of the kit were missing from the names a cell may not take. All of these are now refused or mended. A third run of the probe, on dba45da, found no crash and no wrong result. We read the six cases that it still flags one by one. The inner-net message names both spellings, the two files left are PCell segments cached by a route() that was legal before the refused step, '~' is expanded (the probe marks that case as suspect whatever it finds), an empty cache file is drawn again by design, and the drawn check exits 1 with a message that names describe(). The same probe's DRC runs found 888 off-grid contacts on a ring of W = 6.605 um, which is legal, and the ring contacts and gate pads are now snapped to the grid.
 
 Measured CI times
 -----------------
