@@ -200,7 +200,9 @@ rule below.
   2026-12-23 on scratch cells).
 - Every shape and placement that sevstack draws is on the 5 nm grid, also where W or L is an odd
   multiple of 5 nm, because the ring contacts and gate pads are centred by rounding down onto the
-  grid. The same DRC runs found 888 off-grid contacts on a ring before this was done.
+  grid. The same DRC runs found 888 off-grid contacts on a ring before this was done, and the kit
+  DRC found no error at all afterwards on a PMOS Single of 6.605 by 9.995 um segments, an NMOS Single
+  of 1.005 by 9.995 um with two dummies and an ABBA Pair of 1.205 by 9.995 um.
 - A cell named like a standard or IO cell of the kit, or like a kit segment cell of the GDS
   (nmosHV_w1200_l10000), is refused, and so are two cells of one name anywhere in a hierarchy,
   ancestors included.
