@@ -145,6 +145,20 @@ def _load(name, root):
 
 
 # NAMES
+class Fixed:
+    """A description that refuses a change of its attributes once made, except those in _open."""
+
+    _open = ()
+
+    def __setattr__(self, key, value):
+        # Netlist, drawing and checks read a description at different times, so a change after it is
+        # made would split them
+        if getattr(self, '_made', False) and key not in self._open:
+            raise KitError(f'{shown(self)} cannot be changed once made; make a new {type(self).__name__} '
+                           f'with {key} = {shown(value)}')
+        object.__setattr__(self, key, value)
+
+
 def check_kit_name(name):
     if not isinstance(name, str) or not name:
         raise KitError(f'kit must be the name of an installed kit such as {DEFAULT_KIT!r}, not {shown(name)}')

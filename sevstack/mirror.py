@@ -1,11 +1,11 @@
 """Current mirrors: stacks of one unit with a common gate, source and bulk."""
 
 from . import netlist
-from .kit import MOST_DEVICES, MOST_STRINGS, KitError, check_count, check_mapping, check_name, check_net, shown
+from .kit import MOST_DEVICES, MOST_STRINGS, Fixed, KitError, check_count, check_mapping, check_name, check_net, shown
 from .stack import Stack
 
 
-class Mirror:
+class Mirror(Fixed):
     """Each named stack holds ratio[name] x parallel strings of the unit's series segments."""
 
     ring = None          # no guard ring until the drawing is built
@@ -36,6 +36,7 @@ class Mirror:
         check_mapping(drains or {}, 'drains', 'each stack name to its drain net')
         for name, net in (drains or {}).items():
             self.connect(name, d=net)
+        self._made = True
 
     def connect(self, name, **terminals):
         if name not in self.names:

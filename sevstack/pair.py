@@ -1,7 +1,7 @@
 """Interdigitated pairs of stacks, and a stack placed on its own."""
 
 from . import netlist
-from .kit import (MOST_DEVICES, MOST_DUMMIES, MOST_STRINGS, KitError, check_count, check_mapping, check_name,
+from .kit import (MOST_DEVICES, MOST_DUMMIES, MOST_STRINGS, Fixed, KitError, check_count, check_mapping, check_name,
                   check_net, shown)
 from .netlist import Instance
 from .ring import RING_WIDTH, SURROUNDS, WELL_MARGIN, GuardRing
@@ -14,8 +14,10 @@ OUTSIDE = 900            # ring well edge to a gate column
 ARRAY_TYPES = {'p': 'PMOS', 'n': 'NMOS'}
 
 
-class ArrayPrimitive:
+class ArrayPrimitive(Fixed):
     """Rows of segments of one or two stacks, optionally inside a guard ring."""
+
+    _open = ('rows', 'bbox')
 
     def __init__(self, stack, names, dummies, ring, nets, parallel=1):
         if not isinstance(stack, Stack):
@@ -248,6 +250,7 @@ class Pair(ArrayPrimitive):
         if len(set(self.names)) != 2:
             raise KitError(f'a pair needs two different stack names, not {shown(names)}')
         self.pattern = pattern
+        self._made = True
 
     def labels(self):
         return ['A', 'B']
@@ -275,6 +278,7 @@ class Single(ArrayPrimitive):
         if nets is not None:
             check_mapping(nets, f'the nets of {stack.name}', 'terminals d, g, s and b to nets')
         super().__init__(stack, [stack.name], dummies, ring, {stack.name: nets} if nets else None, parallel)
+        self._made = True
 
     def labels(self):
         return ['A']

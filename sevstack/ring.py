@@ -1,6 +1,6 @@
 """Guard rings of contacted tie diffusion and Metal1."""
 
-from .kit import KitError, check_net, shown
+from .kit import Fixed, KitError, check_net, shown
 from .route import ACTIV, METAL1, NWELL, PSD, TGO
 
 RING_WIDTH = 600
@@ -8,7 +8,7 @@ WELL_MARGIN = 620       # NW.e1: tie in thick oxide
 SURROUNDS = {'nwell_tie': 'p', 'ptap': 'n'}   # polarity of the array inside each kind
 
 
-class GuardRing:
+class GuardRing(Fixed):
     kinds = tuple(SURROUNDS)
 
     def __init__(self, kind, net=None):
@@ -18,6 +18,7 @@ class GuardRing:
             check_net(net, 'guard ring net')
         self.kind = kind
         self.net = net
+        self._made = True
 
     def draw(self, drawing, x1, y1, x2, y2, thick_oxide=True):
         """Ring whose active starts at the inner box (x1, y1, x2, y2); returns the outer box."""

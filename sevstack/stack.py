@@ -30,7 +30,7 @@ SEGMENT_TURN = 90        # degrees; the channel runs up from the source contact
 
 
 @dataclass
-class Stack:
+class Stack(kitmod.Fixed):
     device: str
     w: float
     l_total: float
@@ -79,13 +79,6 @@ class Stack:
         if smallest is not None:
             text += f'; the smallest valid count is {smallest}'
         return text
-
-    def __setattr__(self, key, value):
-        # Arrays and their drawings read the sizes once, so a changed stack would split netlist and GDS
-        if getattr(self, '_made', False):
-            raise KitError(f'the stack {self.name} cannot be changed once made; make a new Stack with {key} = '
-                           f'{kitmod.shown(value)}')
-        super().__setattr__(key, value)
 
     @property
     def l(self):

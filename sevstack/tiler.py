@@ -8,7 +8,7 @@ import klayout.db as db
 from . import kit as kitmod
 from . import lef as lefmod
 from . import netlist
-from .kit import MOST_DEVICES, KitError, check_cell_name, check_mapping, check_name, check_net, shown
+from .kit import MOST_DEVICES, Fixed, KitError, check_cell_name, check_mapping, check_name, check_net, shown
 from .mirror import Mirror
 from .pair import ArrayPrimitive, Single
 from .route import Drawing
@@ -20,7 +20,7 @@ DIRECTIONS = ('INPUT', 'OUTPUT', 'INOUT', 'POWER', 'GROUND')
 SUFFIXES = {'gds': '.gds', 'spice': '.spice', 'lef': '.lef'}
 
 
-class Subcell:
+class Subcell(Fixed):
     """An instance of another Tiler, with a net on every port of it."""
 
     ring = None          # the ring of a child is checked in the child
@@ -45,6 +45,7 @@ class Subcell:
         if missing:
             raise KitError(f'port {", ".join(missing)} of {cell.name} is given no net on subcell {self.name}')
         self.nets = {port: check_net(nets[port], f'net on {self.name}.{port}') for port in cell.ports}
+        self._made = True
 
     def devices(self):
         return [netlist.Call(self.name, self.cell.name, dict(self.nets))]
@@ -60,7 +61,9 @@ class Subcell:
                        f'can be netlisted but not routed')
 
 
-class Tiler:
+class Tiler(Fixed):
+    _open = ('routed', 'layout', 'bbox', 'port_shapes', '_count', '_drawn')
+
     def __init__(self, name, ports=(), directions=None, generator='sevstack'):
         self.name = check_cell_name(name)
         if isinstance(ports, str) or not isinstance(ports, (tuple, list)):
@@ -92,6 +95,7 @@ class Tiler:
         self.layout = None
         self.bbox = None
         self.port_shapes = {}
+        self._made = True
 
     def place(self, *primitives):
         for primitive in primitives:

@@ -642,9 +642,24 @@ def test_connect_after_route(refused, build):
 
 def test_stack_changed_once_made(refused):
     stack = Stack(**UNIT)
-    with refused('the stack M cannot be changed once made; make a new Stack with segments = 4'):
+    with refused('the Stack M cannot be changed once made; make a new Stack with segments = 4'):
         stack.segments = 4
     assert stack.segments == 2
+
+
+@pytest.mark.parametrize('make, key, value, match', [
+    (lambda: Pair(Stack(**PMOS), dummies=0), 'pattern', 'AAB', 'the Pair MA/MB cannot be changed once made'),
+    (lambda: Single(Stack(**PMOS), ring=GuardRing('nwell_tie')), 'dummies', 3, 'the Single M cannot be changed'),
+    (lambda: GuardRing('ptap'), 'kind', 'nwell_tie', 'a GuardRing cannot be changed once made'),
+    (lambda: Mirror(Stack(**UNIT), {'MA': 1, 'MB': 1}, gate='vb', source='vss', bulk='vss'), 'parallel', 10**9,
+     'the Mirror MA/MB cannot be changed once made; make a new Mirror with parallel = 1000000000'),
+    (lambda: Tiler('t', ports=('a',)), 'ports', 'abc', "the Tiler t cannot be changed once made; make a new Tiler "
+     "with ports = 'abc'"),
+], ids=['pair-pattern', 'single-dummies', 'ring-kind', 'mirror-parallel', 'tiler-ports'])
+def test_description_changed_once_made(refused, make, key, value, match):
+    made = make()
+    with refused(match):
+        setattr(made, key, value)
 
 
 @pytest.mark.parametrize('name', ['sg13g2_inv_1', 'sg13g2_IOPadIn'])

@@ -209,8 +209,10 @@ rule below.
 - route() refuses an array whose gate shares its net with another terminal or with the other gate,
   and a net on stack ends in two channels, because the drawing joins neither yet. A diode-connected
   Single can be netlisted but not routed.
-- Writing a GDS or LEF after the description has changed since route() is refused, and a Stack
-  cannot be changed once made.
+- Writing a GDS or LEF after the description has changed since route() is refused. A Stack, Pair,
+  Single, Mirror, GuardRing, Subcell or Tiler cannot be changed once made (setting its pattern,
+  dummies, ports or any other field raises), because the netlister, the drawing and the checks read
+  it at different times. Tiler.place() and route() still add to a Tiler.
 - Lists where a mapping is expected (nets, drains, directions), ports given as None or as one string,
   directions that name no port or no LEF direction, subcell nets given in order, and a Tiler placed
   without Subcell are refused by name. A message names a sevstack object by its kind and name (the
