@@ -159,7 +159,7 @@ We then ran a probe of our own, 171 library cases and 11 generator runs, on the 
 Measured CI times
 -----------------
 
-CI must end within 60 minutes on a 2-core machine. The times below come from ``.ci/run`` on a clean clone of c310450 on 2026-12-23, held to two cores with ``taskset -c 0,1`` and run with an empty HOME. It passed in 286 s. Bench times are from ``make bench-times`` on that run's folders, and the wall time of a bench group is about half the sum of its runs, since signoff runs two at a time. The gm runs at tt_0 and tt_27 started beside DRC and took 11.1 and 8.1 s, where ``signoff sim`` on two cores gave 2.9 and 2.6 s. A second two-core run, of 291c831 while other cores of the machine ran ngspice, passed in 334 s, with gm at 3.3 to 7.1 s a run at 11 corners, 11.7 and 12.9 s at tt_0 and tt_27 beside DRC, and 33.7 s at ss_0 and 28.3 s at sf_0, past the 25 s budget (sevstack:gm_run_time_ss_0). On all eight cores ``.ci/run`` of 291c831 passed in 226 s.
+CI must end within 60 minutes on a 2-core machine. The times below come from ``.ci/run`` on a clean clone of c310450 on 2026-12-23, held to two cores with ``taskset -c 0,1`` and run with an empty HOME. It passed in 286 s. Bench times are from ``make bench-times`` on that run's folders, and the wall time of a bench group is about half the sum of its runs, since signoff runs two at a time. The gm runs at tt_0 and tt_27 started beside DRC and took 11.1 and 8.1 s, where ``signoff sim`` on two cores gave 2.9 and 2.6 s. A second two-core run, of 291c831 while other cores of the machine ran ngspice, passed in 334 s, with gm at 3.3 to 7.1 s a run at 11 corners, 11.7 and 12.9 s at tt_0 and tt_27 beside DRC, and 33.7 s at ss_0 and 28.3 s at sf_0, past the 25 s budget (sevstack:gm_run_time_ss_0). On all eight cores ``.ci/run`` of 291c831 passed in 226 s. After the repairs of the library's inputs, ``.ci/run`` of 9c0f19d on a clean clone, on two cores with an empty HOME, passed with make gmcell 18 s, make test 61 s for 370 cases, make drawn 0 s and make signoff 205 s (spec 118 s, faults 87 s). The test cases grew by 117, most of which draw small cells through the kit's PCells; the whole run was not timed apart from its steps.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ CI must end within 60 minutes on a 2-core machine. The times below come from ``.
      - Measured
    * - make gmcell, make test, make drawn
      - 2 min
-     - 21 s, 41 s (253 cases) and under 1 s
+     - 21 s, 41 s (253 cases) and under 1 s; 18 s, 61 s (370 cases) and under 1 s in the run of 9c0f19d
    * - DRC, LVS and extraction of four cells
      - 10 min
      - 13 s for m1_pair, the only cell laid out
