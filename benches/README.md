@@ -31,6 +31,30 @@ With en low the nodes carry femtoamperes, and ngspice needs a shunt from every n
 bench runs its ramp at 1e14 and at 5e13 ohm and takes the supply current without shunts as twice the
 first less the second, since the shunt current follows 1/R.
 
+## Waveforms
+
+`waves.py` holds the measurements on transient waveforms, for the benches that need them. It reads
+the table that `wrdata` writes after `set wr_singlescale` and `set wr_vecnames`, and it raises
+`WaveError`, naming the file and line, on a missing column, a short row, a value that is no finite
+number and a time that does not rise. A measurement that cannot be made raises too.
+
+| function | result |
+|---|---|
+| `read(path, names)` | time and `{name: values}` of the table |
+| `windows(time, enable, threshold)` | `(start, stop)` from each rising crossing of enable to the next falling one, or to the end of the data |
+| `settle_time(time, values, final, tolerance, start, stop)` | seconds from start until the values stay within tolerance of final up to stop |
+| `peak(time, values, start, stop)` | greatest value from start to stop |
+| `latest(settling)` | greatest of several settling times |
+| `value_at(time, values, when)` | value at a time |
+
+Every crossing and every value between samples is interpolated linearly. A settling time fails when
+the value at stop is outside the tolerance.
+
+ngspice prints 8 digits by default, and late in a long run with fast edges several time points then
+print alike (see `tests/cases/waves/README.md`). A bench that writes waveforms must therefore set
+`numdgt=12` before its `wrdata`. Note also that `wrdata` of a vector that does not exist writes no
+file while ngspice still exits with 0. The post then fails when it reads the table.
+
 ## Run times
 
 `make bench-times` prints the time of every run of the last `signoff run` (or `make bench-times
