@@ -103,8 +103,11 @@ that `make nodeset` writes from a converged run at tt_27 (benches/README.md).
 - benches/pd.sp solves the cell with en low at 27 C and ramps it to the corner's temperature in 15
   steps. Every node needs a shunt to ground, which adds about 57 pA at 1e14 ohm, so the ramp runs at
   1e14 and 5e13 ohm and the bench reports twice the first less the second.
+- benches/thd.sp drives the same integrator with 100 mV peak at 1 Hz for two periods and takes the
+  THD of the second with ngspice's `fourier`. benches/thd_post.py takes it again by FFT of the
+  written wave and voids the run where the two part (benches/README.md).
 
-The gm and pd benches use KLU. The default solver spends minutes at ss_0 in the factorisation. The
+The gm, pd and thd benches use KLU. The default solver spends minutes at ss_0 in the factorisation. The
 noise analysis of ngspice 45 does not run with KLU, so noise.sp keeps the default solver.
 
 With en low and a plain operating point at 70 C, ngspice accepted a state of 0.28 nA at ff_70 that
@@ -166,6 +169,7 @@ budget, which left the servo out of its simulation and counted a folded cascode.
 
 - With en low at 70 C the cell has a second DC state of about 5.6 nA (section Benches), and the
   transient that decides which state a powered-down cell takes is not run.
-- The stability of the servo loop and of the local loops is not simulated. The startup and thd
-  benches are transient and will show it.
-- The start-up boost, the startup and thd benches and every layout are not built.
+- The stability of the servo loop and of the local loops is not simulated. The startup bench is
+  transient and will show it. The thd bench is a transient too, but it starts from the solved
+  operating point and steps by 1 ms, so it is no check of stability.
+- The start-up boost, the startup bench and every layout are not built.
