@@ -16,6 +16,9 @@ PORTS = ('vagnd', 'vtune', 'en', 'enb', 'vc', 'vb', 'vdd_bias', 'vss')
 DIRECTIONS = {'vagnd': 'INPUT', 'vtune': 'INPUT', 'en': 'INPUT', 'enb': 'OUTPUT', 'vc': 'OUTPUT',
               'vb': 'OUTPUT', 'vdd_bias': 'POWER', 'vss': 'GROUND'}
 REFERENCE_DIODES = 6     # leaker reference, one well each so that no diode sees body effect
+CLAMP_UNITS = 22         # MBR, 10/10 um units in parallel
+SERVO_TAIL = 1           # MS2, 10/10 um units in parallel
+COMP_UNITS = 0           # MCC on VC, 10/10 um units in parallel
 
 
 def describe():
@@ -36,7 +39,9 @@ def describe():
     # input devices about 0.4 V of drain voltage. The tail follows IB through VB.
     cell.place(single('MS1A', NMOS, 10, 10, dict(d='pa', g='d1g', s='tail', b='vss'), segments=8, parallel=4),
                single('MS1B', NMOS, 10, 10, dict(d='pb', g='vtune', s='tail', b='vss'), segments=8, parallel=4),
-               single('MS2', NMOS, 10, 10, dict(d='tail', g='vb', s='vss', b='vss')))
+               single('MS2', NMOS, 10, 10, dict(d='tail', g='vb', s='vss', b='vss'), parallel=SERVO_TAIL))
+    if COMP_UNITS:
+        cell.place(single('MCC', NMOS, 10, 10, dict(d='vss', g='vc', s='vss', b='vss'), parallel=COMP_UNITS))
     load = Stack(PMOS, w=10, l_total=160, segments=16, name='MSP')
     cell.place(Mirror(load, {'MS3A': 1, 'MS4A': 1}, gate='pa', source=vdd, bulk=vdd, drains={'MS3A': 'pa', 'MS4A': 'na'}),
                Mirror(load, {'MS3B': 1, 'MS4B': 1}, gate='pb', source=vdd, bulk=vdd, drains={'MS3B': 'pb', 'MS4B': 'vc'}),
@@ -58,17 +63,55 @@ def describe():
                single('MLP', NMOS, 0.3, 10, dict(d='lk', g='enb', s='vss', b='vss')))
 
     # ENABLE STAGE
-    # The pull-up is one segment. An off stack of several segments leaves its inner nodes with
-    # no conductance at all while en is high, and ngspice then converges to false DC solutions
-    # (seen at 70 C: VSD1 of 19 mV at VTUNE = 10 mV). The series nmos stack still starves the
-    # crossover current.
-    cell.place(single('ME1', PMOS, 0.3, 10, dict(s=vdd, g='en', d='enb', b=vdd)),
+    # Four 0.3/10 um segments a side keep the crossover current of a 1 us edge on en inside the
+    # start-up budget. The benches settle the inner nodes of the off stack by nodeset.
+    cell.place(single('ME1', PMOS, 0.3, 10, dict(s=vdd, g='en', d='enb', b=vdd), segments=4),
                single('ME2', NMOS, 0.3, 10, dict(s='vss', g='en', d='enb', b='vss'), segments=4))
 
     # POWER-DOWN SWITCHES
     cell.place(single('MPC', PMOS, 0.3, 10, dict(s=vdd, g='en', d='vc', b=vdd)),
                single('MPV', NMOS, 0.3, 10, dict(d='vb', g='enb', s='vss', b='vss')),
                single('MPG', NMOS, 0.3, 10, dict(d='g3g', g='enb', s='vss', b='vss')))
+
+    # BOOST TIMER
+    # tm is held at vdd_bias in power-down and runs down on a copy of IB once en is high, so the
+    # boost lasts longer where the loop is slower, and it always ends. The VC pre-charge ends
+    # where tm passes three gate drops (xc rises) and the VB clamp where it passes one (xv rises).
+    cell.place(single('MTR', PMOS, 0.3, 10, dict(s=vdd, g='en', d='tm', b=vdd)),
+               single('MTC', NMOS, 10, 10, dict(d='vss', g='tm', s='vss', b='vss')),
+               single('MTI', NMOS, 10, 10, dict(d='tm', g='vb', s='vss', b='vss')),
+               single('MTS1', NMOS, 0.3, 10, dict(d='xc', g='tm', s='tc1', b='vss')),
+               single('MTD1', NMOS, 0.3, 10, dict(d='tc1', g='tc1', s='tc2', b='vss')),
+               single('MTD2', NMOS, 0.3, 10, dict(d='tc2', g='tc2', s='vss', b='vss')),
+               single('MTP1', PMOS, 0.3, 10, dict(s=vdd, g='r1', d='xc', b=vdd)),
+               single('MTS2', NMOS, 0.3, 10, dict(d='xv', g='tm', s='vss', b='vss')),
+               single('MTP2', PMOS, 0.3, 10, dict(s=vdd, g='r1', d='xv', b=vdd)))
+
+    # CLAMP GATE DRIVE
+    # xvb is xv inverted. The pull-up runs on the leaker reference, so the slow edge of xv draws
+    # no crossover current, and enb holds xvb low in power-down.
+    cell.place(single('MIV1', PMOS, 0.3, 10, dict(s=vdd, g='r1', d='iv', b=vdd)),
+               single('MIV2', PMOS, 0.3, 10, dict(s='iv', g='xv', d='xvb', b=vdd)),
+               single('MIV3', NMOS, 0.3, 10, dict(d='xvb', g='xv', s='vss', b='vss')),
+               single('MIV4', NMOS, 0.3, 10, dict(d='xvb', g='enb', s='vss', b='vss')))
+
+    # VB CLAMP
+    # M1R is the M1 stack in saturation, so its current follows beta1 and the overdrive of M1 over
+    # corners. Into MBR it sets a level a few mV above the final VB at VTUNE = 10 mV, where VB
+    # settles slowest, and VB is switched onto it until xv rises.
+    cell.place(single('MRW1', PMOS, 0.3, 10, dict(s=vdd, g='enb', d='sr1', b=vdd)),
+               single('MRW2', PMOS, 0.3, 10, dict(s='sr1', g='xv', d='sr2', b=vdd)),
+               Single(m1_pair.m1_stack(name='M1R'), nets=dict(s='sr2', g='vagnd', d='vbr', b=vdd)),
+               single('MBR', NMOS, 10, 10, dict(d='vbr', g='vbr', s='vss', b='vss'), parallel=CLAMP_UNITS),
+               single('MVW', NMOS, 0.3, 10, dict(d='vb', g='xvb', s='vbr', b='vss')))
+
+    # VC PRE-CHARGE
+    # MCR is M2 at 20 times its current density, fed 20 times IB by MCS, so vcr lies VTUNE above
+    # the final VC. VC is switched onto it until xc rises.
+    cell.place(single('MCR', PMOS, 10, 10, dict(s=vdd, g='vcr', d='vcr', b=vdd), parallel=2),
+               single('MCW', PMOS, 0.3, 10, dict(s='vcr', g='xc', d='ks', b=vdd)),
+               single('MCS', NMOS, 10, 10, dict(d='ks', g='vb', s='vss', b='vss'), parallel=10),
+               single('MVC', PMOS, 0.3, 10, dict(s='vc', g='xc', d='vcr', b=vdd)))
     return cell
 
 

@@ -1,0 +1,66 @@
+* startup bench of gmcell: six enable edges at VTUNE = 10, 20, 0 and -10 mV, with the VC and VB load of three gm_triode cells
+.param agnd=2.05
+
+* The cell is solved once with en low, from its power-down nodeset, at shunts of 1e14 ohm (see
+* pd.sp). The off enable stack leaves inner nodes with no conductance while en is high, and
+* ngspice stops at the first edge unless every node carries 10 fF and Gear integration is used.
+.option klu rshunt=1e14 cshunt=1e-14 method=gear
+
+* SUPPLIES AND INPUTS
+vgm vdd_gm 0 {vdd}
+vbias vdd_bias 0 {vdd}
+vag vagnd 0 {agnd}
+vinp vinp 0 {agnd + 25m}
+vinn vinn 0 {agnd - 25m}
+vout iout 0 {agnd}
+
+* ENABLE AND VTUNE
+* Each on-window ends at a multiple of 5 ms, where the end state of every node is written.
+* Windows 1 and 2 run at VTUNE = 10 mV, 3 and 4 at 20 mV, 5 at 0 mV and 6 at -10 mV. The first
+* edge leaves the power-down operating point and the others follow power-downs of 5 or 10 ms.
+ven en 0 pwl(0 0 5m 0 5.001m {vdd} 25m {vdd} 25.001m 0 30m 0 30.001m {vdd} 50m {vdd} 50.001m 0
++ 60m 0 60.001m {vdd} 80m {vdd} 80.001m 0 85m 0 85.001m {vdd} 105m {vdd} 105.001m 0
++ 110m 0 110.001m {vdd} 125m {vdd} 125.001m 0 130m 0 130.001m {vdd})
+vtune vtune 0 pwl(0 {vdd - 10m} 52m {vdd - 10m} 52.001m {vdd - 20m} 107m {vdd - 20m} 107.001m {vdd}
++ 127m {vdd} 127.001m {vdd + 10m})
+
+xdut vinp vinn iout vagnd vtune en enb vc vb vdd_gm vdd_bias 0 gmcell
+
+* TWO MORE GM_TRIODE CELLS ON VC, VB AND ENB
+x2 vagnd vagnd iout2 vc vb enb vdd_gm 0 gm_triode
+x3 vagnd vagnd iout3 vc vb enb vdd_gm 0 gm_triode
+vout2 iout2 0 {agnd}
+vout3 iout3 0 {agnd}
+
+.include benches/gmcell_startup.nodeset
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+
+* Only a whole run sets the flag, because an if on a vector that a failed run left out is
+* skipped with no error.
+set tran_ok = 0
+tran 5m 145m 0 50u
+let last = time[length(time) - 1]
+if last > 145m - 1u
+  set tran_ok = 1
+end
+if $tran_ok = 0
+  echo "Error: the transient stopped at $&last s"
+  quit 1
+end
+
+* WAVEFORMS FOR benches/startup_post.py
+let supply = -i(vgm) - i(vbias)
+let output = i(vout)
+wrdata startup_wave.txt v(en) v(vtune) v(vdd_bias) v(vc) v(vb) v(xdut.xbias.d1g) supply output
+
+* END STATES
+* linearize puts every vector on the 5 ms grid of the tran step, so each window end is a row.
+linearize
+wrdata startup_states.txt all
+.endc
+.end
