@@ -8,7 +8,7 @@ GENERATORS := $(wildcard design/gmcell/*.py) $(wildcard sevstack/*.py)
 
 .DELETE_ON_ERROR:
 
-.PHONY: gmcell test drawn signoff hand optable nodeset bench-times venv views clean
+.PHONY: gmcell test drawn signoff hand optable nodeset bench-times startup-check venv views clean
 
 gmcell: venv $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds) $(foreach cell,$(NETLISTS),build/$(cell)/$(cell).spice)
 
@@ -63,6 +63,12 @@ nodeset: build/gmcell/gmcell.spice
 RUNS ?= build/signoff/gmcell
 bench-times:
 	python3 benches/bench_times.py $(RUNS)
+
+# Startup bench at one corner, the own check that the start-up faults must fail
+STARTUP_CORNER ?= tt_27
+startup-check: gmcell
+	signoff sim signoff/gmcell.toml startup --corner $(STARTUP_CORNER) --schematic
+	$(PYTHON) benches/startup_check.py build/signoff/gmcell.sim.startup/spec
 
 signoff: gmcell
 	signoff run signoff/gmcell.toml

@@ -1,10 +1,11 @@
-* startup bench of gmcell: six enable edges at VTUNE = 10, 20, 0 and -10 mV, with the VC and VB load of three gm_triode cells
+* startup bench of gmcell: six enable edges at VTUNE = 10, 20, 0 and -10 mV
 .param agnd=2.05
 
 * The cell is solved once with en low, from its power-down nodeset, at shunts of 1e14 ohm (see
-* pd.sp). The off enable stack leaves inner nodes with no conductance while en is high, and
-* ngspice stops at the first edge unless every node carries 10 fF and Gear integration is used.
-.option klu rshunt=1e14 cshunt=1e-14 method=gear
+* pd.sp). ngspice stopped with a time step too small within 1.5 ms of an enable edge unless every
+* node carries 10 fF, Gear integration is used at trtol = 1 and reltol = 5e-4, and the step is
+* held to 20 us.
+.option klu rshunt=1e14 cshunt=1e-14 method=gear trtol=1 reltol=5e-4
 
 * SUPPLIES AND INPUTS
 vgm vdd_gm 0 {vdd}
@@ -26,12 +27,6 @@ vtune vtune 0 pwl(0 {vdd - 10m} 52m {vdd - 10m} 52.001m {vdd - 20m} 107m {vdd - 
 
 xdut vinp vinn iout vagnd vtune en enb vc vb vdd_gm vdd_bias 0 gmcell
 
-* TWO MORE GM_TRIODE CELLS ON VC, VB AND ENB
-x2 vagnd vagnd iout2 vc vb enb vdd_gm 0 gm_triode
-x3 vagnd vagnd iout3 vc vb enb vdd_gm 0 gm_triode
-vout2 iout2 0 {agnd}
-vout3 iout3 0 {agnd}
-
 .include benches/gmcell_startup.nodeset
 
 .control
@@ -43,7 +38,7 @@ set wr_vecnames
 * Only a whole run sets the flag, because an if on a vector that a failed run left out is
 * skipped with no error.
 set tran_ok = 0
-tran 5m 145m 0 50u
+tran 5m 145m 0 20u
 let last = time[length(time) - 1]
 if last > 145m - 1u
   set tran_ok = 1

@@ -17,8 +17,9 @@ DIRECTIONS = {'vagnd': 'INPUT', 'vtune': 'INPUT', 'en': 'INPUT', 'enb': 'OUTPUT'
               'vb': 'OUTPUT', 'vdd_bias': 'POWER', 'vss': 'GROUND'}
 REFERENCE_DIODES = 6     # leaker reference, one well each so that no diode sees body effect
 CLAMP_UNITS = 22         # MBR, 10/10 um units in parallel
-SERVO_TAIL = 1           # MS2, 10/10 um units in parallel
-COMP_UNITS = 0           # MCC on VC, 10/10 um units in parallel
+SERVO_TAIL = 4           # MS2, 10/10 um units in parallel
+COMP_UNITS = 16          # MCC on VC, 10/10 um units in parallel
+SERVO_BOOST = 8          # MS2X, 10/10 um units in parallel
 
 
 def describe():
@@ -69,22 +70,28 @@ def describe():
                single('ME2', NMOS, 0.3, 10, dict(s='vss', g='en', d='enb', b='vss'), segments=4))
 
     # POWER-DOWN SWITCHES
-    cell.place(single('MPC', PMOS, 0.3, 10, dict(s=vdd, g='en', d='vc', b=vdd)),
+    # The VC pull-up is eight segments long, so that recharging VC and its compensation capacitor
+    # at the falling edge of en draws a fraction of a uA.
+    cell.place(single('MPC', PMOS, 0.3, 10, dict(s=vdd, g='en', d='vc', b=vdd), segments=8),
                single('MPV', NMOS, 0.3, 10, dict(d='vb', g='enb', s='vss', b='vss')),
                single('MPG', NMOS, 0.3, 10, dict(d='g3g', g='enb', s='vss', b='vss')))
 
     # BOOST TIMER
-    # tm is held at vdd_bias in power-down and runs down on a copy of IB once en is high, so the
-    # boost lasts longer where the loop is slower, and it always ends. The VC pre-charge ends
-    # where tm passes three gate drops (xc rises) and the VB clamp where it passes one (xv rises).
+    # tm and tv are held at vdd_bias in power-down and run down on copies of IB once en is high, so
+    # the boost lasts longer where the loop is slower, and it always ends. The VC pre-charge ends
+    # where tm passes three gate drops (xc rises), and the VB clamp about 1.9 times later, where tv
+    # passes one (xv rises), so that the servo has closed on VC before VB is let go.
     cell.place(single('MTR', PMOS, 0.3, 10, dict(s=vdd, g='en', d='tm', b=vdd)),
                single('MTC', NMOS, 10, 10, dict(d='vss', g='tm', s='vss', b='vss')),
                single('MTI', NMOS, 10, 10, dict(d='tm', g='vb', s='vss', b='vss')),
                single('MTS1', NMOS, 0.3, 10, dict(d='xc', g='tm', s='tc1', b='vss')),
                single('MTD1', NMOS, 0.3, 10, dict(d='tc1', g='tc1', s='tc2', b='vss')),
                single('MTD2', NMOS, 0.3, 10, dict(d='tc2', g='tc2', s='vss', b='vss')),
-               single('MTP1', PMOS, 0.3, 10, dict(s=vdd, g='r1', d='xc', b=vdd)),
-               single('MTS2', NMOS, 0.3, 10, dict(d='xv', g='tm', s='vss', b='vss')),
+               single('MTP1', PMOS, 0.3, 10, dict(s=vdd, g='r1', d='xc', b=vdd)))
+    cell.place(single('MVR', PMOS, 0.3, 10, dict(s=vdd, g='en', d='tv', b=vdd)),
+               single('MVK', NMOS, 10, 10, dict(d='vss', g='tv', s='vss', b='vss'), parallel=3),
+               single('MVI', NMOS, 10, 10, dict(d='tv', g='vb', s='vss', b='vss'), parallel=2),
+               single('MTS2', NMOS, 0.3, 10, dict(d='xv', g='tv', s='vss', b='vss')),
                single('MTP2', PMOS, 0.3, 10, dict(s=vdd, g='r1', d='xv', b=vdd)))
 
     # CLAMP GATE DRIVE
@@ -103,12 +110,18 @@ def describe():
                single('MRW2', PMOS, 0.3, 10, dict(s='sr1', g='xv', d='sr2', b=vdd)),
                Single(m1_pair.m1_stack(name='M1R'), nets=dict(s='sr2', g='vagnd', d='vbr', b=vdd)),
                single('MBR', NMOS, 10, 10, dict(d='vbr', g='vbr', s='vss', b='vss'), parallel=CLAMP_UNITS),
-               single('MVW', NMOS, 0.3, 10, dict(d='vb', g='xvb', s='vbr', b='vss')))
+               single('MVW', NMOS, 0.3, 10, dict(d='vb', g='xvb', s='vbr', b='vss')),
+               single('MBD', NMOS, 0.3, 10, dict(d='vbr', g='xv', s='vss', b='vss')))
+
+    # SERVO BOOST
+    # While VB is on its clamp the servo tail runs on vbr too, several times faster, so that it has
+    # closed on VC when the clamp lets go.
+    cell.place(single('MS2X', NMOS, 10, 10, dict(d='tail', g='vbr', s='vss', b='vss'), parallel=SERVO_BOOST))
 
     # VC PRE-CHARGE
     # MCR is M2 at 20 times its current density, fed 20 times IB by MCS, so vcr lies VTUNE above
     # the final VC. VC is switched onto it until xc rises.
-    cell.place(single('MCR', PMOS, 10, 10, dict(s=vdd, g='vcr', d='vcr', b=vdd), parallel=2),
+    cell.place(single('MCR', PMOS, 10, 10, dict(s=vdd, g='vcr', d='vcr', b=vdd)),
                single('MCW', PMOS, 0.3, 10, dict(s='vcr', g='xc', d='ks', b=vdd)),
                single('MCS', NMOS, 10, 10, dict(d='ks', g='vb', s='vss', b='vss'), parallel=10),
                single('MVC', PMOS, 0.3, 10, dict(s='vc', g='xc', d='vcr', b=vdd)))

@@ -44,8 +44,9 @@ def describe():
     cell.place(m4, m5)
 
     # POWER-DOWN
+    # The gate of M3B is held at iout rather than vss, so that it has less way to go after enable.
     cell.place(single('MPA', NMOS, 0.3, 10, dict(d='g3a', g='enb', s='vss', b='vss')),
-               single('MPB', NMOS, 0.3, 10, dict(d='g3b', g='enb', s='vss', b='vss')))
+               single('MPB', NMOS, 0.3, 10, dict(d='g3b', g='enb', s='iout', b='vss')))
     return cell
 
 
