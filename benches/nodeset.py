@@ -19,7 +19,6 @@ NODESETS = {
     'gmcell_on.nodeset': ('gm.sp', 'the first state of the gm bench (VTUNE = 10 mV, inputs at vagnd)'),
     'gmcell_noise.nodeset': ('noise.sp', 'the noise bench (VTUNE = 20 mV, integrator loop)'),
     'gmcell_pd.nodeset': ('pd.sp', 'the pd bench (en low)'),
-    'gmcell_startup.nodeset': ('startup.sp', 'the startup bench (en low, VTUNE = 10 mV, two more gm_triode cells)'),
 }
 
 

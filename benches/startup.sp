@@ -1,10 +1,11 @@
 * startup bench of gmcell: six enable edges at VTUNE = 10, 20, 0 and -10 mV
 .param agnd=2.05
 
-* The cell is solved once with en low, from its power-down nodeset, at shunts of 1e14 ohm (see
-* pd.sp). ngspice stopped with a time step too small within 1.5 ms of an enable edge unless every
-* node carries 10 fF, Gear integration is used at trtol = 1 and reltol = 5e-4, and the step is
-* held to 20 us.
+* The cell is solved once with en high, from the nodeset of the gm bench, because the operating
+* point with en low does not converge from its nodeset at 70 C. The first power-down of 10 ms then
+* leads into the first edge. ngspice stopped with a time step too small within 1.5 ms of an enable
+* edge unless every node carries 10 fF, Gear integration is used at trtol = 1 and reltol = 5e-4,
+* and the step is held to 20 us. The shunts of 1e14 ohm are those of pd.sp.
 .option klu rshunt=1e14 cshunt=1e-14 method=gear trtol=1 reltol=5e-4
 
 * SUPPLIES AND INPUTS
@@ -18,16 +19,17 @@ vout iout 0 {agnd}
 * ENABLE AND VTUNE
 * Each on-window ends at a multiple of 5 ms, where the end state of every node is written.
 * Windows 1 and 2 run at VTUNE = 10 mV, 3 and 4 at 20 mV, 5 at 0 mV and 6 at -10 mV. The first
-* edge leaves the power-down operating point and the others follow power-downs of 5 or 10 ms.
-ven en 0 pwl(0 0 5m 0 5.001m {vdd} 25m {vdd} 25.001m 0 30m 0 30.001m {vdd} 50m {vdd} 50.001m 0
-+ 60m 0 60.001m {vdd} 80m {vdd} 80.001m 0 85m 0 85.001m {vdd} 105m {vdd} 105.001m 0
-+ 110m 0 110.001m {vdd} 125m {vdd} 125.001m 0 130m 0 130.001m {vdd})
-vtune vtune 0 pwl(0 {vdd - 10m} 52m {vdd - 10m} 52.001m {vdd - 20m} 107m {vdd - 20m} 107.001m {vdd}
-+ 127m {vdd} 127.001m {vdd + 10m})
+* edge follows 10 ms of power-down and the others 5 ms.
+ven en 0 dc {vdd} pwl(0 {vdd} 5m {vdd} 5.001m 0 15m 0 15.001m {vdd} 35m {vdd} 35.001m 0
++ 40m 0 40.001m {vdd} 60m {vdd} 60.001m 0 65m 0 65.001m {vdd} 85m {vdd} 85.001m 0
++ 90m 0 90.001m {vdd} 110m {vdd} 110.001m 0 115m 0 115.001m {vdd} 130m {vdd} 130.001m 0
++ 135m 0 135.001m {vdd})
+vtune vtune 0 pwl(0 {vdd - 10m} 62m {vdd - 10m} 62.001m {vdd - 20m} 112m {vdd - 20m} 112.001m {vdd}
++ 132m {vdd} 132.001m {vdd + 10m})
 
 xdut vinp vinn iout vagnd vtune en enb vc vb vdd_gm vdd_bias 0 gmcell
 
-.include benches/gmcell_startup.nodeset
+.include benches/gmcell_on.nodeset
 
 .control
 set num_threads=1
@@ -38,9 +40,9 @@ set wr_vecnames
 * Only a whole run sets the flag, because an if on a vector that a failed run left out is
 * skipped with no error.
 set tran_ok = 0
-tran 5m 145m 0 20u
+tran 5m 150m 0 20u
 let last = time[length(time) - 1]
-if last > 145m - 1u
+if last > 150m - 1u
   set tran_ok = 1
 end
 if $tran_ok = 0

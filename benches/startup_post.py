@@ -181,11 +181,11 @@ def figures(time, traces, windows, finals, chains, vdd):
     result = {'i_boost_uA': waves.peak(time, traces['supply'], time[0], time[-1]) * 1e6}
     settling, output_settling, boost_ends, undershoot, end_error, failed = [], [], [], [], [], []
     for index, (start, stop, vtune) in enumerate(windows, 1):
-        final = finals[index]
         label = f'window {index} ({vtune * 1e3:.1f} mV, {start * 1e3:.3f} ms)'
         end = {name: waves.value_at(time, traces[column], stop) for name, column in
                (('vc', 'v(vc)'), ('d1g', 'v(xdut.xbias.d1g)'), ('supply', 'supply'))}
         if vtune >= LIVE_VTUNE:
+            final = finals[index]
             error = abs(end['vc'] - final['vc'])
             end_error.append(error)
             if error > END_AGREE_V:
@@ -243,7 +243,7 @@ def main():
     netlist = Path(os.environ.get('SIGNOFF_NETLIST', 'cells.spice')).name
     time, traces = waves.read(folder / WAVE, COLUMNS)
     windows = on_windows(time, traces)
-    states = end_states(folder / STATES, [stop for _, stop, _ in windows])
+    states = end_states(folder / STATES, [stop for _, stop, vtune in windows if vtune >= LIVE_VTUNE])
 
     head = header(folder / 'run.sp', netlist)
     text = '\n'.join(head)
@@ -251,15 +251,16 @@ def main():
 
     finals, chains = {}, []
     for index, (start, stop, vtune) in enumerate(windows, 1):
+        if vtune < LIVE_VTUNE:
+            continue
         output = run_ngspice(folder / 'final', final_deck(folder / 'run.sp', states[stop], vtune), f'window{index}')
         finals[index] = read_values(output, PROBES, f'the operating point of window {index}')
-        if vtune >= LIVE_VTUNE:
-            drain = states[stop]['xdut.xbias.d1g']
-            final = finals[index]
-            chains += [(f'live{index}', vdd - final['ground'], vtune),
-                       (f'probe{index}', vdd - final['ground'], vdd - drain),
-                       (f'inp{index}', vdd - final['vinp'], vdd - final['d1a']),
-                       (f'inn{index}', vdd - final['vinn'], vdd - final['d1b'])]
+        drain = states[stop]['xdut.xbias.d1g']
+        final = finals[index]
+        chains += [(f'live{index}', vdd - final['ground'], vtune),
+                   (f'probe{index}', vdd - final['ground'], vdd - drain),
+                   (f'inp{index}', vdd - final['vinp'], vdd - final['d1a']),
+                   (f'inn{index}', vdd - final['vinn'], vdd - final['d1b'])]
     output = run_ngspice(folder / 'final', chain_deck(head, vdd, chains), 'chains')
     currents = read_values(output, [f'chain_{name}' for name, _, _ in chains], 'the chain deck')
     currents = {name[len('chain_'):]: value for name, value in currents.items()}

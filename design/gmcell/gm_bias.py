@@ -70,9 +70,9 @@ def describe():
                single('ME2', NMOS, 0.3, 10, dict(s='vss', g='en', d='enb', b='vss'), segments=4))
 
     # POWER-DOWN SWITCHES
-    # The VC pull-up is eight segments long, so that recharging VC and its compensation capacitor
-    # at the falling edge of en draws a fraction of a uA.
-    cell.place(single('MPC', PMOS, 0.3, 10, dict(s=vdd, g='en', d='vc', b=vdd), segments=8),
+    # The pull-ups on en (MPC here, MTR and MVR of the timer) are 24 segments long, because all three
+    # recharge their nodes at once at the falling edge of en, VC with its compensation capacitor.
+    cell.place(single('MPC', PMOS, 0.3, 10, dict(s=vdd, g='en', d='vc', b=vdd), segments=24),
                single('MPV', NMOS, 0.3, 10, dict(d='vb', g='enb', s='vss', b='vss')),
                single('MPG', NMOS, 0.3, 10, dict(d='g3g', g='enb', s='vss', b='vss')))
 
@@ -81,14 +81,14 @@ def describe():
     # the boost lasts longer where the loop is slower, and it always ends. The VC pre-charge ends
     # where tm passes three gate drops (xc rises), and the VB clamp about 1.9 times later, where tv
     # passes one (xv rises), so that the servo has closed on VC before VB is let go.
-    cell.place(single('MTR', PMOS, 0.3, 10, dict(s=vdd, g='en', d='tm', b=vdd)),
+    cell.place(single('MTR', PMOS, 0.3, 10, dict(s=vdd, g='en', d='tm', b=vdd), segments=24),
                single('MTC', NMOS, 10, 10, dict(d='vss', g='tm', s='vss', b='vss')),
                single('MTI', NMOS, 10, 10, dict(d='tm', g='vb', s='vss', b='vss')),
                single('MTS1', NMOS, 0.3, 10, dict(d='xc', g='tm', s='tc1', b='vss')),
                single('MTD1', NMOS, 0.3, 10, dict(d='tc1', g='tc1', s='tc2', b='vss')),
                single('MTD2', NMOS, 0.3, 10, dict(d='tc2', g='tc2', s='vss', b='vss')),
                single('MTP1', PMOS, 0.3, 10, dict(s=vdd, g='r1', d='xc', b=vdd)))
-    cell.place(single('MVR', PMOS, 0.3, 10, dict(s=vdd, g='en', d='tv', b=vdd)),
+    cell.place(single('MVR', PMOS, 0.3, 10, dict(s=vdd, g='en', d='tv', b=vdd), segments=24),
                single('MVK', NMOS, 10, 10, dict(d='vss', g='tv', s='vss', b='vss'), parallel=3),
                single('MVI', NMOS, 10, 10, dict(d='tv', g='vb', s='vss', b='vss'), parallel=2),
                single('MTS2', NMOS, 0.3, 10, dict(d='xv', g='tv', s='vss', b='vss')),
