@@ -2,11 +2,17 @@
 .param agnd=2.05
 
 * The cell is solved once with en high, from the nodeset of the gm bench, because the operating
-* point with en low does not converge from its nodeset at 70 C. The first power-down of 10 ms then
-* leads into the first edge. ngspice stopped with a time step too small within 1.5 ms of an enable
+* point with en low does not converge from its nodeset at 70 C. At ss_0 and sf_0 that search fell
+* back to gmin stepping and found a dead state (d1g at vb, VC 2.63 V), so the drains of M1 and M1G,
+* their regulating gates, VC and VB are held at their live values at tt_27 for the initial solution
+* only (.ic), and are free from the first step on. The first power-down of 10 ms then leads into
+* the first edge, so the start state does not reach any window. ngspice stopped with a time step too small within 1.5 ms of an enable
 * edge unless every node carries 10 fF, Gear integration is used at trtol = 1 and reltol = 5e-4,
-* and the step is held to 20 us. The shunts of 1e14 ohm are those of pd.sp.
-.option klu rshunt=1e14 cshunt=1e-14 method=gear trtol=1 reltol=5e-4
+* and the step is held to 20 us. With the pull-ups on enr, ngspice stopped at ff_0 and ff_70 about
+* 4 ms after an edge, where the VB clamp lets go, with a trouble node inside an M1 stack; at
+* vntol = 1e-7 both ran through (scratch runs of 2026-12-23). The shunts of 1e14 ohm are those of
+* pd.sp.
+.option klu rshunt=1e14 cshunt=1e-14 method=gear trtol=1 reltol=5e-4 vntol=1e-7
 
 * SUPPLIES AND INPUTS
 vgm vdd_gm 0 {vdd}
@@ -30,6 +36,8 @@ vtune vtune 0 pwl(0 {vdd - 10m} 62m {vdd - 10m} 62.001m {vdd - 20m} 112m {vdd - 
 xdut vinp vinn iout vagnd vtune en enb vc vb vdd_gm vdd_bias 0 gmcell
 
 .include benches/gmcell_on.nodeset
+.ic v(vc)=2.762 v(vb)=0.345 v(xdut.xbias.d1g)=3.290 v(xdut.xbias.g3g)=0.718 v(xdut.xtriode.d1a)=3.290
++ v(xdut.xtriode.d1b)=3.290 v(xdut.xtriode.g3a)=0.705 v(xdut.xtriode.g3b)=2.825
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
 """Settling, boost and live checks of the startup bench, against operating points solved from each window's end."""
 
-import math
 import os
 import re
 import shutil
@@ -11,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import waves  # noqa: E402
-from gm_post import header  # noqa: E402
+from gm_post import PostError, header, read_values  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 CHAIN_DECK = BENCHES / 'gm_chain.sp'
@@ -30,10 +29,6 @@ STATIC_BAND = 2e-9       # supply current after the boost against its value at t
 STATIC_MAX = 5e-9        # the replica branch of the boost alone draws about 15 nA
 COLUMNS = ('v(en)', 'v(vtune)', 'v(vdd_bias)', 'v(vc)', 'v(vb)', 'v(xdut.xbias.d1g)', 'supply', 'output')
 PROBES = ('vc', 'vb', 'd1g', 'd1a', 'd1b', 'supply', 'output', 'vinp', 'vinn', 'ground')
-
-
-class PostError(Exception):
-    pass
 
 
 # WINDOWS
@@ -140,22 +135,6 @@ def run_ngspice(folder, deck, name):
     return result.stdout
 
 
-def read_values(text, names, source):
-    values = {}
-    for name in names:
-        found = re.findall(rf'^{re.escape(name)} = (\S+)\s*$', text, re.MULTILINE)
-        if len(found) != 1:
-            raise PostError(f'{source} gives {name} {len(found)} times')
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise PostError(f'{source} gives {name} = {found[0]!r}, which is no number') from None
-        if not math.isfinite(value):
-            raise PostError(f'{source} gives {name} = {found[0]}')
-        values[name] = value
-    return values
-
-
 # CHAINS
 def chain_deck(head, vdd, chains):
     """52-segment chains of gm_chain.sp, one per (name, VSG, VSD), each printing its current."""
@@ -227,7 +206,9 @@ def figures(time, traces, windows, finals, chains, vdd):
                 failed.append(f'{label}: the supply current does not return to its static value, {missed}')
             result[f'i_end_{index}_nA'] = end['supply'] * 1e9
     if failed:
-        raise PostError('; '.join(failed))
+        # What was measured all the same, for the record of a missed run; no figure of the run.
+        measured = ', '.join(f'{name} {value:.4g}' for name, value in result.items())
+        raise PostError('; '.join(failed) + f' (measured all the same: {measured})')
     if not settling or not boost_ends:
         raise PostError('the run holds no window at VTUNE of 10 mV or more, or none at 0 mV or below')
     result['vc_settle_ms'] = waves.latest(settling) * 1e3

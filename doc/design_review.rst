@@ -21,17 +21,17 @@ Findings
      - A minimum sg13_hv inverter and 0.1 pF of switch gates charged in 1 ns draw tens to hundreds of uA at the enable edge.
      - Blocks boost_current at every corner, worst at ff_0.
      - The enable stage, the switches and the boost share one 2 uA budget at ff_0, built from long current-starved devices with a stated 1 us en edge.
-     - Hand sizing, section "VB, VC and the enable path": the enable inverter of four 0.3/10 um segments a side draws 248 nA at its crossover at ff_0 and 407 nA at a 1 us edge without load. Not covered yet: the switches, the boost and the startup bench are not built (gmcell:spec:boost_current).
+     - Hand sizing, section "VB, VC and the enable path": the enable inverter of four 0.3/10 um segments a side draws 248 nA at its crossover at ff_0 and 407 nA at a 1 us edge without load. The startup bench now covers it at every corner where ngspice runs through (RUNREF): i_boost_uA, the peak of the summed supply currents over six edges of 1 us each way, is BOOSTRANGE. The pull-ups of the power-down switches hang on enr, en inverted twice, since on en their gate capacitance drew 3.4 uA from the supply during the falling edge (doc/gmcell.md, section Enable and power-down).
    * - R2. The first enable edge can never settle.
      - With one final value taken at the end of the run, VC is pulled to vdd between the edges and the first edge never settles.
      - Blocks vc_settle.
      - Each edge is measured in its own on-window of at least 20 ms, and the later of the two times is reported.
-     - Not covered yet: the startup bench is not built (gmcell:spec:vc_settle).
+     - benches/startup.sp holds six on-windows, each ending at the next falling edge of en, and benches/startup_post.py reports the latest settling time of the windows; tests/test_startup_post.py holds the case of two unequal settling times in both orders (RUNREF).
    * - R3. The boost never ends at VTUNE of 0 or below.
      - A boost ended by a comparator never sees its error fall under the threshold at VTUNE of 0 or below, so up to 2 uA flows while the cell is on.
      - Lesser, since the case lies outside the tuning range.
      - The boost ends on a timer, alone or with the comparator, and the startup bench checks at 0 and -10 mV that its current returns to zero.
-     - Not covered yet: gm_bias and the startup bench are not built (gmcell:spec:boost_current).
+     - The boost ends on two timers that run down on copies of IB. The boost check of the startup bench at 0 and -10 mV requires the summed supply current to return within 2 nA of its end value and to end under 5 nA (RUNREF: STATICRANGE).
    * - R4. A supply difference adds to VSD1.
      - Any difference between vdd_gm and vdd_bias adds directly to VSD1, and about 100 mV of it turns M2 on in power-down.
      - Lesser while every bench joins the pins.
@@ -41,7 +41,7 @@ Findings
      - About 9 pF on VB driven by a diode of 8.3 nS gives a time constant near 1.1 ms and about 7 ms of settling from 0.5 V.
      - Lesser now, and blocks vc_settle if the boost leaves VB far off.
      - The boost pre-charges VB to within tens of mV, and the hand sizing reports the VB time constant at the lowest-IB corner.
-     - Hand sizing, section "VB, VC and the enable path": at ss_70 and 10 mV, IB is 187 pA, VB carries 18 pF on 6.7 nS and tau is 2.7 ms (a 1 % current step gives 2.7 ms). Settling to 1 mV takes about 15 ms from vss and 9.2 ms from 30 mV below, so the larger M5 of R6 leaves the boost little room. Not covered yet: the boost and the startup bench are not built (gmcell:spec:vc_settle).
+     - Hand sizing, section "VB, VC and the enable path": at ss_70 and 10 mV, IB is 187 pA, VB carries 18 pF on 6.7 nS and tau is 2.7 ms (a 1 % current step gives 2.7 ms). Settling to 1 mV takes about 15 ms from vss and 9.2 ms from 30 mV below, so the larger M5 of R6 leaves the boost little room. The VB clamp of gm_bias puts VB about 3 mV under its final value within about 1.2 ms of the edge at tt_27, and the startup bench then gives vc_settle_ms of SETTLERANGE (RUNREF), so vc_settle stays open (gmcell:spec:vc_settle). At tt_27 and 10 mV VB came within 1 mV of its final value 13 ms after the edge, and the hand sizing's time constant of 1.1 ms at tt_27 gives 7.6 ms from 3 mV under to 1 mV with one pole; the settling is slower than one pole because VB and VC settle together after the clamp lets go (scratch run of the branch, not a signoff run).
    * - R6. The servo input pair spends the mismatch budget.
      - The servo input pair alone gives 0.44 mV of offset, and the whole replica path gives 0.62 to 0.90 mV against a budget of 0.6 mV.
      - Blocks mismatch_gm_ratio.
@@ -76,7 +76,7 @@ Findings
      - A 2 uA boost on the 6 to 13 pF of VC outruns a comparator biased at 1 nA, so VC reaches vss and takes about 16 ms to recover.
      - Blocks vc_settle.
      - The servo slews VC alone, and the bounded boost acts only on the VB node, clamped at a replica level.
-     - Hand sizing, section "VB, VC and the enable path": VC needs 2.9 pC to come down from vdd and 26 pC to come back up from vss, 1.4 ms and 13 ms at the servo's 2 nA tail. Not covered yet: gm_bias and the startup bench are not built (gmcell:spec:vc_settle).
+     - Hand sizing, section "VB, VC and the enable path": VC needs 2.9 pC to come down from vdd and 26 pC to come back up from vss, 1.4 ms and 13 ms at the servo's 2 nA tail. The boost acts on VB only, clamped at a replica level, and VC is pre-charged to a replica level above its final value (R17). VC still passes below its final value, by UNDERRANGE (RUNREF, figure vc_undershoot_mV), while the VB clamp holds after the VC pre-charge has ended. This part of the fix is not met.
    * - R13. Half of 50 segments does not tile.
      - With 50 segments a side the fault's 25 segments make 12.5 ABBA units, so the Pair raises and the fault counts as uncaught.
      - Blocks sign-off, since a named fault stands uncaught.
@@ -86,7 +86,7 @@ Findings
      - A VC tail of 2 mV with a time constant of 50 ms settles in 1.2 ms against the end value but in 34.7 ms against the true one.
      - vc_settle can pass a cell that misses it.
      - The final value is an operating point solved with en high from the transient's end state, and the bench fails if the window's end differs from it by more than 0.1 mV.
-     - Not covered yet: the startup bench is not built (gmcell:spec:vc_settle).
+     - benches/startup_post.py solves an operating point with en high from each window's end state and fails the run past 0.1 mV; tests/test_startup_post.py holds cases at 0.09 and 0.11 mV. R14FIG
    * - R15. The zero-current state is a valid DC solution.
      - With the boost off, an operating point can land where M1G, M2G and the VB diode carry no current, so gm reads 0.
      - Blocks binding rows at any corner where the operating point lands there.
@@ -96,7 +96,17 @@ Findings
      - The servo error closes within microseconds while VB still needs 8 to 9.5 ms to come within 1 mV at VTUNE = 10 mV.
      - Blocks vc_settle at VTUNE = 10 mV.
      - The boost ends on the replica's current balance, or drives VB past its final value and ends on a timer.
-     - Not covered yet: gm_bias and the startup bench are not built (sevstack:gm_bias, gmcell:spec:vc_settle).
+     - Both pre-charges end on timers that run down on copies of IB, and neither looks at the servo error (doc/gmcell.md, section Start-up). The fault boost_ends_early runs both timers eight times faster and must fail make startup-check at tt_27 (FAULTREF).
+   * - R17. The servo cannot bring VC down from power-down in 10 ms.
+     - With VC at vdd in power-down, M2G is off and the servo's input difference never exceeds VTUNE, so only about 0.25 nA of its 0.9 nA tail pulls VC down, and VC took 16.9 ms to come within 1 mV at tt_27 and 20 mV with VB held by a source.
+     - Blocks vc_settle at every corner.
+     - While the boost runs, VC is held at a replica level, vdd_bias less the VSG of an M2 replica carrying a copy of IB, about VTUNE above its final value.
+     - gm_bias holds the pre-charge (MCR, MCS, MCW, MVC). The startup bench at 20 mV gives vc_settle of SETTLE20 per window (RUNREF). The case with the VC and VB load of three gm_triode cells is not in the CI deck (sevstack:startup_three_cells).
+   * - R18. The one-segment enable pull-up spends most of the 2 uA on the falling edge of en.
+     - A single 0.3/10 um pull-up drew 1.47 uA at ff_0 with a 1 us edge, against 0.5 uA for the enable path.
+     - Leaves little of the 2 uA for the boost.
+     - The enable stage returns to four series segments a side, the benches settle its inner nodes by nodeset, and the 2 uA is split as 0.85 uA for the enable path and 1.1 uA for the boost.
+     - ME1 and ME2 are four series segments a side. The split was not measured apart: the startup bench gives the summed peak only (BOOSTRANGE, RUNREF). In scratch runs of the edges alone at ff_0 the peak during the falling edge was 2.12 uA before MPG was lengthened, most of it the discharge of MCG (doc/gmcell.md, section Enable and power-down).
    * - Rejected. VB settling of 0.3 s.
      - The time constant of 8 pF over 30 nS was written as 0.27 s, where it is 0.27 ms.
      - None, since there is no fault.

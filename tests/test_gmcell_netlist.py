@@ -68,14 +68,27 @@ def test_power_down_switches(cells):
                 re.match(r'MP', device.name)}
     assert gate_of(cells['gm_triode'], 'g3a') == {'enb'}
     assert gate_of(cells['gm_triode'], 'g3b') == {'enb'}
-    assert gate_of(cells['gm_bias'], 'vc') == {'en'}
+    # the pull-up of VC hangs on enr, en inverted twice, so that a 1 us edge of en does not draw
+    # the pull-ups' gate charge from vdd_bias
+    assert gate_of(cells['gm_bias'], 'vc') == {'enr'}
     assert gate_of(cells['gm_bias'], 'vb') == {'enb'}
     assert gate_of(cells['gm_bias'], 'g3g') == {'enb'}
 
 
 def test_servo_tail_follows_vb(cells):
-    tail = [device for device in device_lines(cells['gm_bias']) if device.name.startswith('MS2')]
+    # MS2 follows VB; MS2X adds to it on the clamp level vbr only while the VB clamp holds
+    tail = [device for device in device_lines(cells['gm_bias']) if re.match(r'MS2_', device.name)]
+    boost = [device for device in device_lines(cells['gm_bias']) if re.match(r'MS2X_', device.name)]
     assert tail and {device.nets['g'] for device in tail} == {'vb'}
+    assert boost and {device.nets['g'] for device in boost} == {'vbr'}
+
+
+def test_enr_is_en_inverted_twice(cells):
+    devices = device_lines(cells['gm_bias'])
+    assert {device.nets['g'] for device in devices if device.nets['d'] == 'enb' and device.name.startswith('ME')} \
+        == {'en'}
+    assert {device.nets['g'] for device in devices if device.nets['d'] == 'enr' and device.name.startswith('MF')} \
+        == {'enb'}
 
 
 # THE FAULT

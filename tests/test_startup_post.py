@@ -117,6 +117,14 @@ def test_every_failed_check_is_named():
         figures(end_offset=0.2e-3, drain_offset=2e-3)
 
 
+def test_failed_run_names_what_it_measured_but_prints_no_figure():
+    with pytest.raises(post.PostError) as error:
+        figures(drain_offset=2e-3)
+    measured = str(error.value).split('measured all the same: ')[1]
+    assert 'i_boost_uA ' in measured and 'vc_settle_1_ms ' in measured
+    assert '=' not in measured
+
+
 def test_output_that_stays_off_fails():
     with pytest.raises(post.PostError, match='iout carries'):
         figures(chains={'inn1': 1.13e-9, 'inp1': 1.13e-9 - 2 * OUTPUT})

@@ -16,9 +16,10 @@ PORTS = ('vagnd', 'vtune', 'en', 'enb', 'vc', 'vb', 'vdd_bias', 'vss')
 DIRECTIONS = {'vagnd': 'INPUT', 'vtune': 'INPUT', 'en': 'INPUT', 'enb': 'OUTPUT', 'vc': 'OUTPUT',
               'vb': 'OUTPUT', 'vdd_bias': 'POWER', 'vss': 'GROUND'}
 REFERENCE_DIODES = 6     # leaker reference, one well each so that no diode sees body effect
-CLAMP_UNITS = 22         # MBR, 10/10 um units in parallel
+CLAMP_UNITS = 26         # MBR, 10/10 um units in parallel
 SERVO_TAIL = 4           # MS2, 10/10 um units in parallel
 COMP_UNITS = 16          # MCC on VC, 10/10 um units in parallel
+G3G_CAPS = 2             # MCG from g3g to vdd_bias, 10/10 um units in parallel
 SERVO_BOOST = 8          # MS2X, 10/10 um units in parallel
 
 
@@ -30,6 +31,9 @@ def describe():
     cell.place(Single(m1_pair.m1_stack(name='M1G'), nets=dict(s=vdd, g='vagnd', d='d1g', b=vdd)),
                single('M2G', PMOS, 10, 10, dict(s='d1g', g='vc', d='g3g', b=vdd), segments=10),
                single('M3G', NMOS, 10, 2.4, dict(d='d1g', g='g3g', s='vb', b='vss'), parallel=4))
+    # The local loop of M2G and M3G around d1g has under 1 degree of phase margin at VTUNE = 50 mV
+    # at ff_0 without MCG; two units give it 42 to 61 degrees (loop-gain study of gm_bias).
+    cell.place(single('MCG', PMOS, 10, 10, dict(d=vdd, g='g3g', s=vdd, b=vdd), parallel=G3G_CAPS))
 
     # VB MIRROR, B = 3/2
     cell.place(Mirror(Stack(NMOS, w=10, l_total=80, segments=8, name='M45G'), {'M4G': 3, 'M5G': 2}, parallel=2,
@@ -66,29 +70,36 @@ def describe():
     # ENABLE STAGE
     # Four 0.3/10 um segments a side keep the crossover current of a 1 us edge on en inside the
     # start-up budget. The benches settle the inner nodes of the off stack by nodeset.
+    # The pull-ups of the power-down switches hang 216 um2 of PMOS gate on their control. On en, a
+    # 1 us edge drew about 3.4 uA from vdd_bias through that gate capacitance, so they hang on enr,
+    # enb inverted once more, whose falling edge MF2, 32 segments long, holds to a fraction of a uA.
     cell.place(single('ME1', PMOS, 0.3, 10, dict(s=vdd, g='en', d='enb', b=vdd), segments=4),
-               single('ME2', NMOS, 0.3, 10, dict(s='vss', g='en', d='enb', b='vss'), segments=4))
+               single('ME2', NMOS, 0.3, 10, dict(s='vss', g='en', d='enb', b='vss'), segments=4),
+               single('MF1', PMOS, 0.3, 10, dict(s=vdd, g='enb', d='enr', b=vdd), segments=4),
+               single('MF2', NMOS, 0.3, 10, dict(s='vss', g='enb', d='enr', b='vss'), segments=32))
 
     # POWER-DOWN SWITCHES
-    # The pull-ups on en (MPC here, MTR and MVR of the timer) are 24 segments long, because all three
-    # recharge their nodes at once at the falling edge of en, VC with its compensation capacitor.
-    cell.place(single('MPC', PMOS, 0.3, 10, dict(s=vdd, g='en', d='vc', b=vdd), segments=24),
+    # The pull-ups on enr (MPC here, MTR and MVR of the timer) are 24 segments long, because all three
+    # recharge their nodes at once at power-down, VC with its compensation capacitor. MPG is eight
+    # segments long, because it discharges MCG, whose other plate is vdd_bias, and a single segment
+    # drew 1.3 uA from the supply doing so.
+    cell.place(single('MPC', PMOS, 0.3, 10, dict(s=vdd, g='enr', d='vc', b=vdd), segments=24),
                single('MPV', NMOS, 0.3, 10, dict(d='vb', g='enb', s='vss', b='vss')),
-               single('MPG', NMOS, 0.3, 10, dict(d='g3g', g='enb', s='vss', b='vss')))
+               single('MPG', NMOS, 0.3, 10, dict(d='g3g', g='enb', s='vss', b='vss'), segments=8))
 
     # BOOST TIMER
     # tm and tv are held at vdd_bias in power-down and run down on copies of IB once en is high, so
     # the boost lasts longer where the loop is slower, and it always ends. The VC pre-charge ends
     # where tm passes three gate drops (xc rises), and the VB clamp about 1.9 times later, where tv
     # passes one (xv rises), so that the servo has closed on VC before VB is let go.
-    cell.place(single('MTR', PMOS, 0.3, 10, dict(s=vdd, g='en', d='tm', b=vdd), segments=24),
+    cell.place(single('MTR', PMOS, 0.3, 10, dict(s=vdd, g='enr', d='tm', b=vdd), segments=24),
                single('MTC', NMOS, 10, 10, dict(d='vss', g='tm', s='vss', b='vss')),
                single('MTI', NMOS, 10, 10, dict(d='tm', g='vb', s='vss', b='vss')),
                single('MTS1', NMOS, 0.3, 10, dict(d='xc', g='tm', s='tc1', b='vss')),
                single('MTD1', NMOS, 0.3, 10, dict(d='tc1', g='tc1', s='tc2', b='vss')),
                single('MTD2', NMOS, 0.3, 10, dict(d='tc2', g='tc2', s='vss', b='vss')),
                single('MTP1', PMOS, 0.3, 10, dict(s=vdd, g='r1', d='xc', b=vdd)))
-    cell.place(single('MVR', PMOS, 0.3, 10, dict(s=vdd, g='en', d='tv', b=vdd), segments=24),
+    cell.place(single('MVR', PMOS, 0.3, 10, dict(s=vdd, g='enr', d='tv', b=vdd), segments=24),
                single('MVK', NMOS, 10, 10, dict(d='vss', g='tv', s='vss', b='vss'), parallel=3),
                single('MVI', NMOS, 10, 10, dict(d='tv', g='vb', s='vss', b='vss'), parallel=2),
                single('MTS2', NMOS, 0.3, 10, dict(d='xv', g='tv', s='vss', b='vss')),
@@ -119,8 +130,8 @@ def describe():
     cell.place(single('MS2X', NMOS, 10, 10, dict(d='tail', g='vbr', s='vss', b='vss'), parallel=SERVO_BOOST))
 
     # VC PRE-CHARGE
-    # MCR is M2 at 20 times its current density, fed 20 times IB by MCS, so vcr lies VTUNE above
-    # the final VC. VC is switched onto it until xc rises.
+    # MCS feeds MCR about 13 times IB on ten times the W/L of M2G, near the current density of M2G,
+    # so vcr lies about VTUNE above the final VC. VC is switched onto it until xc rises.
     cell.place(single('MCR', PMOS, 10, 10, dict(s=vdd, g='vcr', d='vcr', b=vdd)),
                single('MCW', PMOS, 0.3, 10, dict(s='vcr', g='xc', d='ks', b=vdd)),
                single('MCS', NMOS, 10, 10, dict(d='ks', g='vb', s='vss', b='vss'), parallel=10),

@@ -45,15 +45,55 @@ VGS = -0.3 V and leaks less than 1 fA into VB. MRS cuts the reference chain in p
 
 ### Enable and power-down
 
-The enable inverter is ME1 (one 0.3/10 um PMOS segment) over ME2 (four 0.3/10 um NMOS segments in
-series). A pull-up stack of several segments would leave its inner nodes without any conductance while
-en is high, and ngspice then converged to false operating points at 70 C (VSD1 of 19 mV at VTUNE =
-10 mV), so the pull-up is a single segment. The crossover current of this stage at ff_0 is not
-simulated yet. It belongs to the boost_current budget of the startup bench.
+The enable stage is ME1 over ME2, four 0.3/10 um segments in series a side (finding R18), and it
+drives enb. A second stage of the same kind, MF1 (four segments) over MF2 (32 segments), turns enb
+round into enr. With en low, enb is high and enr low:
 
-With en low, MPC pulls VC to vdd_bias, MPV pulls VB to vss (which also turns the servo tail off), MPG,
-MPA and MPB pull the gate nodes of M3G, M3A and M3B to vss, and MLP holds lk low. Every switch is a
-single 0.3/10 um segment.
+- MPC pulls VC to vdd_bias, and MTR and MVR hold the two timer nodes tm and tv at vdd_bias. These
+  three pull-ups are 24 segments long, so that together they recharge their nodes, VC with its 16
+  compensation units, on a fraction of a uA. Their gates hang on enr and not on en. On en, their
+  216 um2 of PMOS gate drew about 3.4 uA from vdd_bias through the gate capacitance during a 1 us
+  edge, and 2.5 uA with MF2 16 segments long (scratch runs at sf_0 and ff_0).
+- MPV pulls VB to vss, which also turns the servo tail off. MPG (eight segments) pulls the gate of
+  M3G to vss. MPG discharges the two MCG units, whose other plate is vdd_bias, and as a single
+  segment it drew 1.3 uA from the supply doing so at ff_0.
+- MPA pulls the gate of M3A to vss, and MPB holds the gate of M3B at iout, so that it has less way to
+  go after enable.
+- MLP holds lk low, MRS cuts the leaker reference, and MIV4 holds xvb low.
+
+### Start-up
+
+gmcell comes out of power-down with VC at vdd_bias and VB at vss. The servo alone cannot bring VC
+down in time, since with M2G off its input difference never exceeds VTUNE (finding R17). Two
+pre-charges therefore run for a bounded time after en rises, and two timers end them.
+
+- The timers. tm and tv start at vdd_bias and run down on copies of IB: MTI (one 10/10 um unit on VB)
+  into MTC (one unit of gate), and MVI (two units) into MVK (three units). The boost therefore lasts
+  longer where the loop is slower, and it ends at every VTUNE, 0 and below too (finding R3). xc rises
+  when tm has fallen to about three gate drops (MTS1 with the diodes MTD1 and MTD2 in its source), and
+  xv rises when tv has fallen to one (MTS2). The pull-ups of xc and xv (MTP1, MTP2) run on the leaker
+  reference, so their slow edges draw no crossover current. xvb is xv inverted by MIV1 to MIV3.
+- VC pre-charge. MCS (ten 10/10 um units on VB) feeds MCR, a diode-connected PMOS at about the
+  current density of M2G, so vcr lies about VTUNE above the final VC. Until xc rises, MCW and MVC
+  join VC to vcr, and the servo is left with little more than VTUNE of travel.
+- VB clamp. Until xv rises, M1R, the 52-segment M1 stack in saturation with its gate on vagnd, feeds
+  MBR (26 units of 10/10 um) through MRW1 and MRW2, and MVW joins VB to that level, vbr. The current of
+  M1R follows beta1 and the overdrive of M1 over the corners, so vbr tracks the final VB. With 22
+  units vbr lay 2 to 3 mV above the final VB at 10 mV; M5G then asked M2G for more current than M1G
+  gives, and the servo ran VC down until the clamp let go. With 26 units it lies about 3 mV below.
+  MBD empties vbr once xv is high. While the clamp holds, MS2X (eight units with their gate on vbr)
+  adds to the servo tail, so that the servo has closed on VC when the clamp lets go.
+
+The order is VC first, then VB, so that VC has found its replica level before VB is let go. Finding
+R16 asks that the boost end on the replica's balance or on a timer, never on the servo error; here
+both pre-charges end on the timers alone.
+
+The local loop of M2G and M3G around the drain of M1G had under 1 degree of phase margin at VTUNE =
+50 mV at ff_0 without compensation. Two PMOS 10/10 um units from g3g to vdd_bias (MCG) give it 42 to
+61 degrees, from loop-gain runs on the netlist of 7f3914e with one unit of servo tail. The servo
+itself carries four tail units and 16 NMOS units of 10/10 um on VC (MCC), which the VB mode settles
+faster with. At four tail units the servo had 30.6 degrees at ff_0 and 50 mV in the same study,
+which was not run again with MCG in place.
 
 ## Devices
 
@@ -103,6 +143,22 @@ that `make nodeset` writes from a converged run at tt_27 (benches/README.md).
 - benches/pd.sp solves the cell with en low at 27 C and ramps it to the corner's temperature in 15
   steps. Every node needs a shunt to ground, which adds about 57 pA at 1e14 ohm, so the ramp runs at
   1e14 and 5e13 ohm and the bench reports twice the first less the second.
+- benches/startup.sp solves the cell live from the gm nodeset, with the drains of M1 and M1G, their
+  regulating gates, VC and VB held at their tt_27 values for the initial solution only, because at
+  ss_0 and sf_0 the plain search fell back to gmin stepping and found a dead state. It powers the
+  cell down for 10 ms and then drives en with 1 us edges into six on-windows, each ending at the next
+  falling edge: two of 20 ms at VTUNE = 10 mV (after 10 ms and after 5 ms of power-down), two of
+  20 ms at 20 mV, and two of 15 ms at 0 and -10 mV. iout is held at vagnd by a source.
+  benches/startup_post.py solves an operating point with en high from the end state of each window
+  at 10 mV and more and fails the run where VC ends more than 0.1 mV from it (finding R14), where the
+  drain of M1G ends more than 1 mV from vtune or M1G carries more than 15 % off a 52-segment chain at
+  VSD = VTUNE (the live check), or where iout is more than 20 % off the chains at the probed bias of
+  M1A and M1B (the output check). At 0 and -10 mV the summed supply current must return within 2 nA
+  of its value at the window end and end under 5 nA (the boost check). It prints vc_settle_ms (the
+  latest of the windows), i_boost_uA (the peak of the summed supply currents over the whole run),
+  iout_settle_ms and the undershoot of VC below its final value. The run needs 10 fF on every node,
+  Gear integration at trtol = 1, reltol = 5e-4 and vntol = 1e-7 and a step of at most 20 us; with less
+  ngspice stopped near an edge or near the end of the VB clamp.
 - benches/thd.sp drives the same integrator with 100 mV peak at 1 Hz for two periods and takes the
   THD of the second with ngspice's `fourier`. benches/thd_post.py takes it again by FFT of the
   written wave and voids the run where the two part (benches/README.md).
