@@ -2,11 +2,14 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from gm_post import PostError, read_values  # noqa: E402
 
 WAVE = 'thd_wave.txt'
 COLUMNS = ['time', 'v(iout)']
@@ -14,10 +17,6 @@ PERIOD_S = 1.0           # the bench drives 1 Hz
 GRID = 4096              # uniform points over the last period
 HARMONICS = range(2, 11) # as fourier with nfreqs = 11 in benches/thd.sp
 AGREE = (0.8, 1.25)      # least and greatest thd_fft_pct / thd_pct
-
-
-class PostError(Exception):
-    pass
 
 
 # OUTPUT WAVE
@@ -65,17 +64,9 @@ def thd_fft_pct(times, values):
 def read_thd_pct(log):
     if not log.exists():
         raise PostError(f'no {log}')
-    found = re.findall(r'^\s*thd_pct\s*=\s*(\S+)\s*$', log.read_text(errors='replace'), re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise PostError(f'{log} gives no thd_pct')
-    if len(found) > 1:
-        raise PostError(f'{log} gives thd_pct {len(found)} times')
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise PostError(f'{log} gives thd_pct = {found[0]!r}, which is no number') from None
-    if not math.isfinite(value) or value <= 0:
-        raise PostError(f'{log} gives thd_pct = {found[0]}')
+    value = read_values(log.read_text(errors='replace'), ['thd_pct'], str(log))['thd_pct']
+    if value <= 0:
+        raise PostError(f'{log} gives thd_pct = {value}')
     return value
 
 

@@ -41,7 +41,7 @@ Findings
      - About 9 pF on VB driven by a diode of 8.3 nS gives a time constant near 1.1 ms and about 7 ms of settling from 0.5 V.
      - Lesser now, and blocks vc_settle if the boost leaves VB far off.
      - The boost pre-charges VB to within tens of mV, and the hand sizing reports the VB time constant at the lowest-IB corner.
-     - Hand sizing, section "VB, VC and the enable path": at ss_70 and 10 mV, IB is 187 pA, VB carries 18 pF on 6.7 nS and tau is 2.7 ms (a 1 % current step gives 2.7 ms). Settling to 1 mV takes about 15 ms from vss and 9.2 ms from 30 mV below, so the larger M5 of R6 leaves the boost little room. The VB clamp of gm_bias puts VB about 3 mV under its final value within about 1.2 ms of the edge at tt_27, and the startup bench then gives vc_settle_ms of SETTLERANGE (RUNREF), so vc_settle stays open (gmcell:spec:vc_settle). At tt_27 and 10 mV VB came within 1 mV of its final value 13 ms after the edge, and the hand sizing's time constant of 1.1 ms at tt_27 gives 7.6 ms from 3 mV under to 1 mV with one pole; the settling is slower than one pole because VB and VC settle together after the clamp lets go (scratch run of the branch, not a signoff run).
+     - Hand sizing, section "VB, VC and the enable path": at ss_70 and 10 mV, IB is 187 pA, VB carries 18 pF on 6.7 nS and tau is 2.7 ms (a 1 % current step gives 2.7 ms). Settling to 1 mV takes about 15 ms from vss and 9.2 ms from 30 mV below, so the larger M5 of R6 leaves the boost little room. The VB clamp of gm_bias puts VB about 3 mV under its final value within about 1.2 ms of the edge at tt_27, and the startup bench then gives vc_settle_ms of SETTLERANGE (RUNREF), so vc_settle stays open (gmcell:spec:vc_settle). In a scratch run of the branch at tt_27 and 10 mV (not a signoff run) the clamp held VB 3.0 mV under its final value until 5.4 ms after the edge. VB then overshot to 4.6 mV above, rang with a period of about 2.5 ms and stayed within 1 mV from 9.46 ms after the edge on. The hand sizing's single pole of 1.1 ms would bring 3 mV to 1 mV in 1.2 ms, where the run took about 4 ms after the clamp let go. The two differ by about three times because VB does not settle on its own pole here: it rings with VC in the servo loop. The settling-time measurement itself is checked against an exponential of known time constant in tests/test_startup_post.py.
    * - R6. The servo input pair spends the mismatch budget.
      - The servo input pair alone gives 0.44 mV of offset, and the whole replica path gives 0.62 to 0.90 mV against a budget of 0.6 mV.
      - Blocks mismatch_gm_ratio.
@@ -121,7 +121,7 @@ The design review found no fault in the vdd_gm current at VTUNE = 50 mV (5.1 nA 
 Cases from the second review
 ----------------------------
 
-A second review of the plan raised three more cases, found by reading and not simulated. The startup bench, gm_bias and gmcell do not exist yet, so each case stands as a pending row with the rule that its part must follow.
+A second review of the plan raised three more cases, found by reading and not simulated. The startup bench and gm_bias are now built on the schematic, and the status column says what covers each case.
 
 .. list-table::
    :header-rows: 1
@@ -133,15 +133,15 @@ A second review of the plan raised three more cases, found by reading and not si
      - Rule when built
    * - Case 1. The startup bench passes a loop that never starts.
      - The nodeset from the end state finds the same dead solution, so vc_settle and boost_current both pass with VC near vdd.
-     - Not built yet (sevstack:startup_live_check).
+     - Built: the live check of benches/startup_post.py, with cases in tests/test_startup_post.py, and the fault loop_left_dead (FAULTREF).
      - At the end of each on-window with VTUNE of 10 mV or more, the bench fails unless the M1G drain is within 1 mV of vtune and the M1G current matches the gm bench's live value.
    * - Case 2. The output stays dead after VC has settled.
      - At VTUNE = 10 mV the gate of M3B charges with only about 45 pA for over 4 ms more, while M4B pulls about 0.25 nA from iout.
-     - Not built yet (sevstack:startup_iout_settle).
+     - Built: the output check of benches/startup_post.py and the goal iout_settle_ms of at most 10 ms, which is missed (IOUTRANGE, RUNREF; sevstack:startup_iout_settle). The gate of M3B is held at iout in power-down. The fault iout_stays_off (FAULTREF).
      - The startup bench holds iout at vagnd and requires its current to settle within 10 ms of each enable edge, at VTUNE = 10 mV too, and the gate of M3B is pre-charged if needed.
    * - Case 3. gmcell has no enb port.
      - A gm_triode added to share vc and vb needs enb, and gmcell offers only en, which has the wrong polarity.
-     - Not built yet (sevstack:gmcell_enb_port).
+     - enb is a port of the gmcell netlist, and the benches load it with the real switches. The symbol, LEF and model are not built (sevstack:gmcell_enb_port).
      - gmcell brings out enb as an output in its port table, symbol, LEF and model, and every gm_triode that shares vc and vb connects to it.
 
 Damage to the built m1_pair

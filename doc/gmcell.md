@@ -23,8 +23,9 @@ The servo is a current-mirror OTA with an NMOS input pair and PMOS diode loads. 
 50 mV under vdd_bias, and the NMOS inputs (MS1A on the drain of M1G, MS1B on vtune) then have their
 sources near 2.3 V. The PMOS diodes MS3A/MS3B hold the input drains about 0.57 V under the supply, so
 the inputs keep about 0.4 V of drain voltage. MS4A/MS4B copy the diode currents, MS5A/MS5B turn the
-MS1A side round, and the output node is VC. The tail MS2 is a single 10/10 um segment on VB, so the
-servo current follows IB and needs no bias of its own. It carries about 0.9 nA at tt_27 and 20 mV.
+MS1A side round, and the output node is VC. The tail MS2 is four 10/10 um units on VB, so the servo
+current follows IB and needs no bias of its own. As a single unit it carried about 0.9 nA at tt_27
+and 20 mV; the four units were not tabled again (section Devices).
 
 Every matched pair of the servo is 1,600 um2 (PMOS, 16 x 10/10 um) or 3,200 um2 (the inputs, 4 strings
 of 8 x 10/10 um). All the servo devices work in weak inversion, so each mirror refers its VT mismatch
@@ -98,7 +99,10 @@ which was not run again with MCG in place.
 ## Devices
 
 Operating point at tt_27, VTUNE = 20 mV and inputs at vagnd, from `make optable`
-(design/gmcell/optable.cir on build/gmcell/gmcell.spice). The current is that of the whole device,
+(design/gmcell/optable.cir on build/gmcell/gmcell.spice) on the netlist before the start-up was
+built. The table is stale: MS2 is now four units, and the start-up devices are missing. On the
+present netlist `make optable` finds no operating point, with its own short nodeset or with the full
+one of the gm bench (sevstack:optable_stale). The current is that of the whole device,
 and VGS - VT is that of its source-end segment. The region is labelled by reading each row's
 VGS - VT and VDS.
 
@@ -223,9 +227,10 @@ budget, which left the servo out of its simulation and counted a folded cascode.
 
 ### Open
 
-- With en low at 70 C the cell has a second DC state of about 5.6 nA (section Benches), and the
-  transient that decides which state a powered-down cell takes is not run.
-- The stability of the servo loop and of the local loops is not simulated. The startup bench is
-  transient and will show it. The thd bench is a transient too, but it starts from the solved
-  operating point and steps by 1 ms, so it is no check of stability.
-- The start-up boost, the startup bench and every layout are not built.
+- vc_settle is missed on the schematic (section Start-up results), and VC passes below its final
+  value while the VB clamp holds (finding R12).
+- With en low at 70 C the cell has a second DC state of about 5.6 nA (section Benches). The startup
+  bench powers the cell down from its live state for 5 and 10 ms, and its windows at 0 and -10 mV end
+  at the static currents it prints, but no long power-down is run.
+- The loop gains were measured on an earlier netlist (sevstack:servo_loop_stability).
+- Every layout is not built.
