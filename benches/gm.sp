@@ -2,8 +2,11 @@
 .param agnd=2.05
 
 * KLU finds the operating point at every corner. With the default solver it takes minutes at
-* ss_0, nearly all of it in the factorisation.
-.option klu
+* ss_0, nearly all of it in the factorisation. The kit's PSP devices put no conductance of their
+* own on a net that only off devices reach (the inner nets of an off stack, the source of a clamp
+* switch), and without a shunt of 1e14 ohm on every net the search found no operating point at
+* the 70 C corners (scratch runs of 2026-12-23). SHUNTNOTE
+.option klu rshunt=1e14
 
 * SUPPLIES, EACH WITH ITS OWN SOURCE
 vgm vdd_gm 0 {vdd}

@@ -6,12 +6,17 @@
 * back to gmin stepping and found a dead state (d1g at vb, VC 2.63 V), so the drains of M1 and M1G,
 * their regulating gates, VC and VB are held at their live values at tt_27 for the initial solution
 * only (.ic), and are free from the first step on. The first power-down of 10 ms then leads into
-* the first edge, so the start state does not reach any window. ngspice stopped with a time step too small within 1.5 ms of an enable
-* edge unless every node carries 10 fF, Gear integration is used at trtol = 1 and reltol = 5e-4,
-* and the step is held to 20 us. With the pull-ups on enr, ngspice stopped at ff_0 and ff_70 about
-* 4 ms after an edge, where the VB clamp lets go, with a trouble node inside an M1 stack; at
-* vntol = 1e-7 both ran through (scratch runs of 2026-12-23). The shunts of 1e14 ohm are those of
-* pd.sp.
+* the first edge, so the start state does not reach any window.
+* ngspice stopped with a time step too small within 1.5 ms of an enable edge unless every node
+* carries 10 fF, Gear integration is used at trtol = 1 and reltol = 5e-4, and the step is held to
+* 20 us. With the pull-ups on enr, ngspice stopped at ff_0 and ff_70 about 4 ms after an edge,
+* where the VB clamp lets go, with a trouble node inside an M1 stack; at vntol = 1e-7 both ran
+* through. Once the pull-down of enr was split into a switch and an always-on stack, ff_0 stopped
+* so again at 19.8 ms. At vntol = 1e-8 ff_0 ran through, but tt_27, ff_70, fs_0, sf_27 and sf_70
+* stopped, and the start-up faults need tt_27; 10 fF or 100 fF on every node, reltol = 2e-4 and
+* trapezoidal integration each moved the stops to other corners, and trapezoidal integration made
+* the supply current alternate by 2 nA from step to step (scratch runs of 2026-12-23). The shunts
+* of 1e14 ohm are those of pd.sp.
 .option klu rshunt=1e14 cshunt=1e-14 method=gear trtol=1 reltol=5e-4 vntol=1e-7
 
 * SUPPLIES AND INPUTS

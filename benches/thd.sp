@@ -1,7 +1,9 @@
 * thd bench of gmcell: 100 mV peak at 1 Hz through the unity-gain integrator loop with 60 pF at VTUNE = 20 mV
 .param agnd=2.05
 
-.option klu
+* Shunts of 1e14 ohm on every net, as in the gm bench, because the kit's PSP devices put no
+* conductance of their own on a net that only off devices reach.
+.option klu rshunt=1e14
 
 * SUPPLIES AND BIAS
 vgm vdd_gm 0 {vdd}
@@ -19,12 +21,6 @@ cint iout 0 60p
 xdut vinp iout iout vagnd vtune en enb vc vb vdd_gm vdd_bias 0 gmcell
 
 .include benches/gmcell_noise.nodeset
-* At ss_0 the search found no operating point from the nodeset once the start-up devices were
-* added. The drains of M1 and M1G, their regulating gates, VC, VB and iout are held at their tt_27
-* values for the initial solution only. At tt_70, ss_70, sf_70 and fs_70 the run still stops in its
-* first millisecond, with shunts of 1e14 ohm and 10 fF and Gear integration too (scratch runs).
-.ic v(iout)=2.044 v(vc)=2.720 v(vb)=0.369 v(xdut.xbias.d1g)=3.280 v(xdut.xbias.g3g)=0.772
-+ v(xdut.xtriode.d1a)=3.280 v(xdut.xtriode.d1b)=3.280 v(xdut.xtriode.g3a)=0.759 v(xdut.xtriode.g3b)=2.839
 
 .control
 set num_threads=1

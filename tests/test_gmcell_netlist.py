@@ -87,8 +87,20 @@ def test_enr_is_en_inverted_twice(cells):
     devices = device_lines(cells['gm_bias'])
     assert {device.nets['g'] for device in devices if device.nets['d'] == 'enb' and device.name.startswith('ME')} \
         == {'en'}
-    assert {device.nets['g'] for device in devices if device.nets['d'] == 'enr' and device.name.startswith('MF')} \
-        == {'enb'}
+    assert {device.nets['g'] for device in devices if device.name.startswith('MF1')} == {'enb'}
+    assert {device.nets['g'] for device in devices if device.name.startswith('MF2')} == {'enb'}
+
+
+def test_enr_pull_down_is_one_switch_and_an_always_on_stack(cells):
+    # MF2 switches at vss; MF3 above it has its gates on vdd_bias, so that no inner net floats
+    devices = device_lines(cells['gm_bias'])
+    switch = [device for device in devices if device.name.startswith('MF2_')]
+    always_on = [device for device in devices if device.name.startswith('MF3_')]
+    assert len(switch) == 4 and len(always_on) == 28
+    assert {device.nets['g'] for device in always_on} == {'vdd_bias'}
+    assert 'vss' in {device.nets['s'] for device in switch}
+    assert 'enr' in {device.nets['d'] for device in always_on}
+    assert not {device.nets['d'] for device in switch} & {'enr'}
 
 
 # THE FAULT

@@ -72,11 +72,16 @@ def describe():
     # start-up budget. The benches settle the inner nodes of the off stack by nodeset.
     # The pull-ups of the power-down switches hang 216 um2 of PMOS gate on their control. On en, a
     # 1 us edge drew about 3.4 uA from vdd_bias through that gate capacitance, so they hang on enr,
-    # enb inverted once more, whose falling edge MF2, 32 segments long, holds to a fraction of a uA.
+    # enb inverted once more, whose falling edge a pull-down 32 segments long holds to a fraction
+    # of a uA. Its switch MF2 is four segments on enb at vss, and MF3, 28 segments with their gates
+    # on vdd_bias, is always on, so that every inner net of MF3 follows enr while MF2 is off. With
+    # all 32 segments on enb the gm bench found no operating point at ss_0 and sf_0, shunts or not:
+    # the inner nets of that off stack carry almost no current at 0 C (scratch runs of 2026-12-23).
     cell.place(single('ME1', PMOS, 0.3, 10, dict(s=vdd, g='en', d='enb', b=vdd), segments=4),
                single('ME2', NMOS, 0.3, 10, dict(s='vss', g='en', d='enb', b='vss'), segments=4),
                single('MF1', PMOS, 0.3, 10, dict(s=vdd, g='enb', d='enr', b=vdd), segments=4),
-               single('MF2', NMOS, 0.3, 10, dict(s='vss', g='enb', d='enr', b='vss'), segments=32))
+               single('MF2', NMOS, 0.3, 10, dict(s='vss', g='enb', d='fs', b='vss'), segments=4),
+               single('MF3', NMOS, 0.3, 10, dict(s='fs', g=vdd, d='enr', b='vss'), segments=28))
 
     # POWER-DOWN SWITCHES
     # The pull-ups on enr (MPC here, MTR and MVR of the timer) are 24 segments long, because all three

@@ -47,14 +47,25 @@ VGS = -0.3 V and leaks less than 1 fA into VB. MRS cuts the reference chain in p
 ### Enable and power-down
 
 The enable stage is ME1 over ME2, four 0.3/10 um segments in series a side (finding R18), and it
-drives enb. A second stage of the same kind, MF1 (four segments) over MF2 (32 segments), turns enb
-round into enr. With en low, enb is high and enr low:
+drives enb. A second stage turns enb round into enr: MF1, four segments, pulls enr up, and the
+pull-down is 32 segments long, MF2 (four segments on enb at vss) under MF3 (28 segments with their
+gates on vdd_bias). MF3 is always on, so while MF2 is off every inner net of MF3 follows enr. With
+all 32 segments on enb, the inner nets of the off stack carried almost no current at 0 C, and the gm
+bench found no operating point at ss_0 and sf_0, with shunts or without; at 16 segments it did, with
+shunts of 1e14 ohm. Against the stack of 32
+segments on enb, the split raises the peak at the falling edge of en, since MF3 is fully on while
+enb is still rising: a scratch run at ff_0 gave 1.38 uA at the falling edge and 1.19 uA at the
+rising one, where the stack on enb gave 0.73 to 1.13 uA at every corner that ran through in the
+.ci/run of 20c3b75. A switch of eight segments under 24 stopped ngspice at ff_0 19.8 ms into the
+run, and MF1 of 16 segments lowered the falling edge to 1.18 uA but raised the rising one to 1.29
+uA and vc_settle at ff_0 from 7.12 to 9.15 ms (scratch runs of 2026-12-23). With en low, enb is
+high and enr low:
 
 - MPC pulls VC to vdd_bias, and MTR and MVR hold the two timer nodes tm and tv at vdd_bias. These
   three pull-ups are 24 segments long, so that together they recharge their nodes, VC with its 16
   compensation units, on a fraction of a uA. Their gates hang on enr and not on en. On en, their
   216 um2 of PMOS gate drew about 3.4 uA from vdd_bias through the gate capacitance during a 1 us
-  edge, and 2.5 uA with MF2 16 segments long (scratch runs at sf_0 and ff_0).
+  edge, and 2.5 uA with a pull-down of 16 segments on enr (scratch runs at sf_0 and ff_0).
 - MPV pulls VB to vss, which also turns the servo tail off. MPG (eight segments) pulls the gate of
   M3G to vss. MPG discharges the two MCG units, whose other plate is vdd_bias, and as a single
   segment it drew 1.3 uA from the supply doing so at ff_0.
@@ -141,7 +152,10 @@ that `make nodeset` writes from a converged run at tt_27 (benches/README.md).
   first measured state, so that every state is solved from its neighbour. benches/gm_post.py then
   sets four fixed chains of 52 sg13_hv_pmos 1.2/10 um segments, written in benches/gm_chain.sp, to
   the probed bias of M1A (gm_check) and of M1G at each VTUNE (its current), and solves them in a deck
-  of their own at reltol = 1e-4. A current of M1G under 0.1 nA at any VTUNE voids the run.
+  of their own at reltol = 1e-4. A current of M1G under 0.1 nA at any VTUNE voids the run. Every net
+  carries 1e14 ohm to ground: the kit's PSP devices put no conductance of their own on a net that
+  only off devices reach, and with the start-up devices in place the search found no operating point
+  at the 70 C corners without the shunts. SHUNTGM
 - benches/noise.sp runs `.noise` from 0.1 to 10 Hz on the unity-gain integrator (iout to vinn, 60 pF
   to vss) at 20 mV and refers the output to vinp.
 - benches/pd.sp solves the cell with en low at 27 C and ramps it to the corner's temperature in 15
@@ -165,7 +179,8 @@ that `make nodeset` writes from a converged run at tt_27 (benches/README.md).
   ngspice stopped near an edge or near the end of the VB clamp.
 - benches/thd.sp drives the same integrator with 100 mV peak at 1 Hz for two periods and takes the
   THD of the second with ngspice's `fourier`. benches/thd_post.py takes it again by FFT of the
-  written wave and voids the run where the two part (benches/README.md).
+  written wave and voids the run where the two part (benches/README.md). It carries the shunts of
+  the gm bench; without them the transient stopped in its first millisecond at the 70 C corners.
 
 The gm, pd and thd benches use KLU. The default solver spends minutes at ss_0 in the factorisation. The
 noise analysis of ngspice 45 does not run with KLU, so noise.sp keeps the default solver.
