@@ -1,6 +1,6 @@
 * operating point of every device of gmcell at VTUNE = 20 mV, for the device table of doc/gmcell.md
 .param vdd=3.3 agnd=2.05
-.option klu
+.option klu rshunt=1e14
 vgm vdd_gm 0 {vdd}
 vbias vdd_bias 0 {vdd}
 vag vagnd 0 {agnd}
@@ -10,8 +10,7 @@ vinp vinp 0 {agnd}
 vinn vinn 0 {agnd}
 vout iout 0 {agnd}
 xdut vinp vinn iout vagnd vtune en enb vc vb vdd_gm vdd_bias 0 gmcell
-.nodeset v(vc)=2.72 v(vb)=0.37 v(xdut.xbias.d1g)=3.28 v(xdut.xbias.g3g)=0.77
-+ v(xdut.xtriode.d1a)=3.28 v(xdut.xtriode.d1b)=3.28 v(xdut.xtriode.g3a)=0.76 v(xdut.xtriode.g3b)=0.76
+.include ../../benches/gmcell_on.nodeset
 
 .control
 set num_threads=1
@@ -69,8 +68,8 @@ let ms1b_id_pA = abs(@n.xdut.xbias.xms1b_s1_1.nsg13_hv_nmos[ids]) * 4 * 1e12
 let ms1b_vov_mV = (abs(@n.xdut.xbias.xms1b_s1_1.nsg13_hv_nmos[vgs]) - abs(@n.xdut.xbias.xms1b_s1_1.nsg13_hv_nmos[vth])) * 1e3
 let ms1b_vds_mV = abs(v(xdut.xbias.pb) - v(xdut.xbias.tail)) * 1e3
 echo "MS1B $&ms1b_id_pA $&ms1b_vov_mV $&ms1b_vds_mV"
-let ms2_id_pA = abs(@n.xdut.xbias.xms2_1.nsg13_hv_nmos[ids]) * 1 * 1e12
-let ms2_vov_mV = (abs(@n.xdut.xbias.xms2_1.nsg13_hv_nmos[vgs]) - abs(@n.xdut.xbias.xms2_1.nsg13_hv_nmos[vth])) * 1e3
+let ms2_id_pA = abs(@n.xdut.xbias.xms2_s1_1.nsg13_hv_nmos[ids]) * 4 * 1e12
+let ms2_vov_mV = (abs(@n.xdut.xbias.xms2_s1_1.nsg13_hv_nmos[vgs]) - abs(@n.xdut.xbias.xms2_s1_1.nsg13_hv_nmos[vth])) * 1e3
 let ms2_vds_mV = abs(v(xdut.xbias.tail)) * 1e3
 echo "MS2 $&ms2_id_pA $&ms2_vov_mV $&ms2_vds_mV"
 let ms3a_id_pA = abs(@n.xdut.xbias.xms3a_1.nsg13_hv_pmos[ids]) * 1 * 1e12

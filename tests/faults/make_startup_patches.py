@@ -16,7 +16,8 @@ FAULTS = {
      "single('MVI', NMOS, 10, 10, dict(d='tv', g='vb', s='vss', b='vss'), parallel=16),")],
    ['Deliberate test bug: both boost timers of gm_bias run down on eight times their current, so',
     'the VC pre-charge and the VB clamp end about eight times too early. The startup bench at',
-    'tt_27 must then miss vc_settle, which make startup-check reports.']),
+    'tt_27 must then fail; with the pull-down of enr split into a switch and an always-on stack,',
+    'the loop was left in its zero-current state, which the live check of the bench reports.']),
  'vc_precharge_left_on': ('design/gmcell/gm_bias.py', [
     ("single('MCW', PMOS, 0.3, 10, dict(s='vcr', g='xc', d='ks', b=vdd)),",
      "single('MCW', PMOS, 0.3, 10, dict(s='vcr', g='vss', d='ks', b=vdd)),"),

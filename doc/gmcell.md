@@ -21,11 +21,12 @@ through M2G: a drain of M1G that is too high pulls VC down, and the drain follow
 
 The servo is a current-mirror OTA with an NMOS input pair and PMOS diode loads. Its inputs sit 10 to
 50 mV under vdd_bias, and the NMOS inputs (MS1A on the drain of M1G, MS1B on vtune) then have their
-sources near 2.3 V. The PMOS diodes MS3A/MS3B hold the input drains about 0.57 V under the supply, so
+sources near 2.3 V. The PMOS diodes MS3A/MS3B hold the input drains about 0.63 V under the supply, so
 the inputs keep about 0.4 V of drain voltage. MS4A/MS4B copy the diode currents, MS5A/MS5B turn the
 MS1A side round, and the output node is VC. The tail MS2 is four 10/10 um units on VB, so the servo
 current follows IB and needs no bias of its own. As a single unit it carried about 0.9 nA at tt_27
-and 20 mV; the four units were not tabled again (section Devices).
+and 20 mV, and the four units carry 3.6 nA there (section Devices), which is most of the rise of
+the bias_current stretch row. The inputs keep about 0.37 V of drain voltage at tt_27.
 
 Every matched pair of the servo is 1,600 um2 (PMOS, 16 x 10/10 um) or 3,200 um2 (the inputs, 4 strings
 of 8 x 10/10 um). All the servo devices work in weak inversion, so each mirror refers its VT mismatch
@@ -110,36 +111,37 @@ which was not run again with MCG in place.
 ## Devices
 
 Operating point at tt_27, VTUNE = 20 mV and inputs at vagnd, from `make optable`
-(design/gmcell/optable.cir on build/gmcell/gmcell.spice) on the netlist before the start-up was
-built. The table is stale: MS2 is now four units, and the start-up devices are missing. On the
-present netlist `make optable` finds no operating point, with its own short nodeset or with the full
-one of the gm bench (sevstack:optable_stale). The current is that of the whole device,
-and VGS - VT is that of its source-end segment. The region is labelled by reading each row's
-VGS - VT and VDS.
+(design/gmcell/optable.cir on build/gmcell/gmcell.spice, run on 2026-12-23 on the netlist with the
+start-up devices). The deck carries the shunts of the gm bench and includes its full nodeset. The
+current is that of the whole device, and VGS - VT is that of its source-end segment. The region is
+labelled by reading each row's VGS - VT and VDS. The start-up devices (timers, pre-charges, VB
+clamp, servo boost) are off or hold their nets at a rail while the cell is on, and the deck does
+not print them.
 
 | device | type | W (um) | L (um) | segments | ID (pA) | VGS - VT (mV) | VDS (mV) | region |
 |---|---|---|---|---|---|---|---|---|
-| M1A, M1B | sg13_hv_pmos | 1.2 | 520 | 52 in series | 1131 | +557 | 20.1 | strong inversion, triode |
-| M2A, M2B | sg13_hv_pmos | 10 | 100 | 10 in series | 451 | -132 | 2521 | weak inversion, saturation |
+| M1A, M1B | sg13_hv_pmos | 1.2 | 520 | 52 in series | 1133 | +557 | 20.2 | strong inversion, triode |
+| M2A, M2B | sg13_hv_pmos | 10 | 100 | 10 in series | 450 | -132 | 2521 | weak inversion, saturation |
 | M3A | sg13_hv_nmos | 40 | 2.4 | 4 in parallel | 676 | -275 | 2921 | weak inversion, saturation |
 | M3B | sg13_hv_nmos | 40 | 2.4 | 4 in parallel | 667 | -240 | 1230 | weak inversion, saturation |
 | M4A, M4B | sg13_hv_nmos | 40 | 40 | 4 strings of 4 | 676 | -197 | 359 | weak inversion, saturation |
-| M5A, M5B | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 451 | -187 | 759 | weak inversion, saturation |
-| M1G | sg13_hv_pmos | 1.2 | 520 | 52 in series | 1131 | +557 | 20.1 | strong inversion, triode |
-| M2G | sg13_hv_pmos | 10 | 100 | 10 in series | 451 | -132 | 2508 | weak inversion, saturation |
-| M3G | sg13_hv_nmos | 40 | 2.4 | 4 in parallel | 676 | -274 | 2911 | weak inversion, saturation |
-| M4G | sg13_hv_nmos | 60 | 80 | 6 strings of 8 | 676 | -187 | 369 | weak inversion, saturation |
-| M5G | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 451 | -187 | 772 | weak inversion, saturation |
-| MS1A, MS1B | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 449, 451 | -143 | 393 | weak inversion, saturation |
-| MS2 | sg13_hv_nmos | 10 | 10 | 1 | 900 | -186 | 2338 | weak inversion, saturation |
-| MS3A/B, MS4A/B | sg13_hv_pmos | 10 | 160 | 16 in series | 450 to 453 | -114 | 569 to 580 | weak inversion, saturation |
-| MS5A, MS5B | sg13_hv_nmos | 10 | 160 | 16 in series | 451 | -113 | 2720 (MS5B) | weak inversion, saturation |
+| M5A, M5B | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 450 | -187 | 759 | weak inversion, saturation |
+| M1G | sg13_hv_pmos | 1.2 | 520 | 52 in series | 1133 | +557 | 20.2 | strong inversion, triode |
+| M2G | sg13_hv_pmos | 10 | 100 | 10 in series | 450 | -132 | 2508 | weak inversion, saturation |
+| M3G | sg13_hv_nmos | 40 | 2.4 | 4 in parallel | 675 | -274 | 2911 | weak inversion, saturation |
+| M4G | sg13_hv_nmos | 60 | 80 | 6 strings of 8 | 675 | -187 | 369 | weak inversion, saturation |
+| M5G | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 450 | -187 | 772 | weak inversion, saturation |
+| MS1A, MS1B | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 1793, 1802 | -101 | 368 | weak inversion, saturation |
+| MS2 | sg13_hv_nmos | 10 | 10 | 4 in parallel | 3592 | -186 | 2302 | weak inversion, saturation |
+| MS3A/B, MS4A/B | sg13_hv_pmos | 10 | 160 | 16 in series | 1796 to 1805 | -54 | 580 to 630 | moderate inversion, saturation |
+| MS5A, MS5B | sg13_hv_nmos | 10 | 160 | 16 in series | 1797 (MS5B) | -61 | 2720 (MS5B) | moderate inversion, saturation |
 | MR1 to MR6 | sg13_hv_pmos | 0.3 | 10 | 1 each | 302 | -111 (MR1) | 550 (MR1) | weak inversion, diode |
 | MLU, MLK | sg13_hv_pmos | 0.3 | 40 | 4 in series | 76 (MLU) | -111 | 3299 (MLU) | weak inversion |
 | MLS | sg13_hv_nmos | 40 | 10 | 4 in parallel | 77 | -187 | 0.6 | weak inversion, triode |
 | MLW | sg13_hv_nmos | 0.3 | 10 | 1 | under 0.001 | -303 | 2931 | off |
-| MRS, ME2 | sg13_hv_nmos | 0.3 | 10, 40 | 1, 4 in series | | | | on, as switches |
-| ME1, MPC, MPV, MPG, MPA, MPB, MLP | sg13_hv | 0.3 | 10 | 1 each | | | | off while en is high |
+| MRS, ME2, MF3 | sg13_hv_nmos | 0.3 | 10 | 1, 4 and 28 in series | | | | on, as switches |
+| MF1 | sg13_hv_pmos | 0.3 | 10 | 4 in series | | | | on, as a switch |
+| ME1, MF2, MPC, MTR, MVR, MPV, MPG, MPA, MPB, MLP | sg13_hv | 0.3 | 10 | 1 to 24 in series | | | | off while en is high |
 
 ## Benches
 
