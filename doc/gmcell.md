@@ -21,10 +21,12 @@ through M2G: a drain of M1G that is too high pulls VC down, and the drain follow
 
 The servo is a current-mirror OTA with an NMOS input pair and PMOS diode loads. Its inputs sit 10 to
 50 mV under vdd_bias, and the NMOS inputs (MS1A on the drain of M1G, MS1B on vtune) then have their
-sources near 2.3 V. The PMOS diodes MS3A/MS3B hold the input drains about 0.57 V under the supply, so
+sources near 2.3 V. The PMOS diodes MS3A/MS3B hold the input drains about 0.63 V under the supply, so
 the inputs keep about 0.4 V of drain voltage. MS4A/MS4B copy the diode currents, MS5A/MS5B turn the
-MS1A side round, and the output node is VC. The tail MS2 is a single 10/10 um segment on VB, so the
-servo current follows IB and needs no bias of its own. It carries about 0.9 nA at tt_27 and 20 mV.
+MS1A side round, and the output node is VC. The tail MS2 is four 10/10 um units on VB, so the servo
+current follows IB and needs no bias of its own. As a single unit it carried about 0.9 nA at tt_27
+and 20 mV, and the four units carry 3.6 nA there (section Devices), which is most of the rise of
+the bias_current stretch row. The inputs keep about 0.37 V of drain voltage at tt_27.
 
 Every matched pair of the servo is 1,600 um2 (PMOS, 16 x 10/10 um) or 3,200 um2 (the inputs, 4 strings
 of 8 x 10/10 um). All the servo devices work in weak inversion, so each mirror refers its VT mismatch
@@ -45,46 +47,101 @@ VGS = -0.3 V and leaks less than 1 fA into VB. MRS cuts the reference chain in p
 
 ### Enable and power-down
 
-The enable inverter is ME1 (one 0.3/10 um PMOS segment) over ME2 (four 0.3/10 um NMOS segments in
-series). A pull-up stack of several segments would leave its inner nodes without any conductance while
-en is high, and ngspice then converged to false operating points at 70 C (VSD1 of 19 mV at VTUNE =
-10 mV), so the pull-up is a single segment. The crossover current of this stage at ff_0 is not
-simulated yet. It belongs to the boost_current budget of the startup bench.
+The enable stage is ME1 over ME2, four 0.3/10 um segments in series a side (finding R18), and it
+drives enb. A second stage turns enb round into enr: MF1, four segments, pulls enr up, and the
+pull-down is 32 segments long, MF2 (four segments on enb at vss) under MF3 (28 segments with their
+gates on vdd_bias). MF3 is always on, so while MF2 is off every inner net of MF3 follows enr. With
+all 32 segments on enb, the inner nets of the off stack carried almost no current at 0 C, and the gm
+bench found no operating point at ss_0 and sf_0, with shunts or without; at 16 segments it did, with
+shunts of 1e14 ohm. Against the stack of 32
+segments on enb, the split raises the peak at the falling edge of en, since MF3 is fully on while
+enb is still rising: a scratch run at ff_0 gave 1.38 uA at the falling edge and 1.19 uA at the
+rising one, where the stack on enb gave 0.73 to 1.13 uA at every corner that ran through in the
+.ci/run of 20c3b75. A switch of eight segments under 24 stopped ngspice at ff_0 19.8 ms into the
+run, and MF1 of 16 segments lowered the falling edge to 1.18 uA but raised the rising one to 1.29
+uA and vc_settle at ff_0 from 7.12 to 9.15 ms (scratch runs of 2026-12-23). With en low, enb is
+high and enr low:
 
-With en low, MPC pulls VC to vdd_bias, MPV pulls VB to vss (which also turns the servo tail off), MPG,
-MPA and MPB pull the gate nodes of M3G, M3A and M3B to vss, and MLP holds lk low. Every switch is a
-single 0.3/10 um segment.
+- MPC pulls VC to vdd_bias, and MTR and MVR hold the two timer nodes tm and tv at vdd_bias. These
+  three pull-ups are 24 segments long, so that together they recharge their nodes, VC with its 16
+  compensation units, on a fraction of a uA. Their gates hang on enr and not on en. On en, their
+  216 um2 of PMOS gate drew about 3.4 uA from vdd_bias through the gate capacitance during a 1 us
+  edge, and 2.5 uA with a pull-down of 16 segments on enr (scratch runs at sf_0 and ff_0).
+- MPV pulls VB to vss, which also turns the servo tail off. MPG (eight segments) pulls the gate of
+  M3G to vss. MPG discharges the two MCG units, whose other plate is vdd_bias, and as a single
+  segment it drew 1.3 uA from the supply doing so at ff_0.
+- MPA pulls the gate of M3A to vss, and MPB holds the gate of M3B at iout, so that it has less way to
+  go after enable.
+- MLP holds lk low, MRS cuts the leaker reference, and MIV4 holds xvb low.
+
+### Start-up
+
+gmcell comes out of power-down with VC at vdd_bias and VB at vss. The servo alone cannot bring VC
+down in time, since with M2G off its input difference never exceeds VTUNE (finding R17). Two
+pre-charges therefore run for a bounded time after en rises, and two timers end them.
+
+- The timers. tm and tv start at vdd_bias and run down on copies of IB: MTI (one 10/10 um unit on VB)
+  into MTC (one unit of gate), and MVI (two units) into MVK (three units). The boost therefore lasts
+  longer where the loop is slower, and it ends at every VTUNE, 0 and below too (finding R3). xc rises
+  when tm has fallen to about three gate drops (MTS1 with the diodes MTD1 and MTD2 in its source), and
+  xv rises when tv has fallen to one (MTS2). The pull-ups of xc and xv (MTP1, MTP2) run on the leaker
+  reference, so their slow edges draw no crossover current. xvb is xv inverted by MIV1 to MIV3.
+- VC pre-charge. MCS (ten 10/10 um units on VB) feeds MCR, a diode-connected PMOS at about the
+  current density of M2G, so vcr lies about VTUNE above the final VC. Until xc rises, MCW and MVC
+  join VC to vcr, and the servo is left with little more than VTUNE of travel.
+- VB clamp. Until xv rises, M1R, the 52-segment M1 stack in saturation with its gate on vagnd, feeds
+  MBR (26 units of 10/10 um) through MRW1 and MRW2, and MVW joins VB to that level, vbr. The current of
+  M1R follows beta1 and the overdrive of M1 over the corners, so vbr tracks the final VB. With 22
+  units vbr lay 2 to 3 mV above the final VB at 10 mV; M5G then asked M2G for more current than M1G
+  gives, and the servo ran VC down until the clamp let go. With 26 units it lies about 3 mV below.
+  MBD empties vbr once xv is high. While the clamp holds, MS2X (eight units with their gate on vbr)
+  adds to the servo tail, so that the servo has closed on VC when the clamp lets go.
+
+The order is VC first, then VB, so that VC has found its replica level before VB is let go. Finding
+R16 asks that the boost end on the replica's balance or on a timer, never on the servo error; here
+both pre-charges end on the timers alone.
+
+The local loop of M2G and M3G around the drain of M1G had under 1 degree of phase margin at VTUNE =
+50 mV at ff_0 without compensation. Two PMOS 10/10 um units from g3g to vdd_bias (MCG) give it 42 to
+61 degrees, from loop-gain runs on the netlist of 7f3914e with one unit of servo tail. The servo
+itself carries four tail units and 16 NMOS units of 10/10 um on VC (MCC), which the VB mode settles
+faster with. At four tail units the servo had 30.6 degrees at ff_0 and 50 mV in the same study,
+which was not run again with MCG in place.
 
 ## Devices
 
 Operating point at tt_27, VTUNE = 20 mV and inputs at vagnd, from `make optable`
-(design/gmcell/optable.cir on build/gmcell/gmcell.spice). The current is that of the whole device,
-and VGS - VT is that of its source-end segment. The region is labelled by reading each row's
-VGS - VT and VDS.
+(design/gmcell/optable.cir on build/gmcell/gmcell.spice, run on 2026-12-23 on the netlist with the
+start-up devices). The deck carries the shunts of the gm bench and includes its full nodeset. The
+current is that of the whole device, and VGS - VT is that of its source-end segment. The region is
+labelled by reading each row's VGS - VT and VDS. The start-up devices (timers, pre-charges, VB
+clamp, servo boost) are off or hold their nets at a rail while the cell is on, and the deck does
+not print them.
 
 | device | type | W (um) | L (um) | segments | ID (pA) | VGS - VT (mV) | VDS (mV) | region |
 |---|---|---|---|---|---|---|---|---|
-| M1A, M1B | sg13_hv_pmos | 1.2 | 520 | 52 in series | 1131 | +557 | 20.1 | strong inversion, triode |
-| M2A, M2B | sg13_hv_pmos | 10 | 100 | 10 in series | 451 | -132 | 2521 | weak inversion, saturation |
+| M1A, M1B | sg13_hv_pmos | 1.2 | 520 | 52 in series | 1133 | +557 | 20.2 | strong inversion, triode |
+| M2A, M2B | sg13_hv_pmos | 10 | 100 | 10 in series | 450 | -132 | 2521 | weak inversion, saturation |
 | M3A | sg13_hv_nmos | 40 | 2.4 | 4 in parallel | 676 | -275 | 2921 | weak inversion, saturation |
 | M3B | sg13_hv_nmos | 40 | 2.4 | 4 in parallel | 667 | -240 | 1230 | weak inversion, saturation |
 | M4A, M4B | sg13_hv_nmos | 40 | 40 | 4 strings of 4 | 676 | -197 | 359 | weak inversion, saturation |
-| M5A, M5B | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 451 | -187 | 759 | weak inversion, saturation |
-| M1G | sg13_hv_pmos | 1.2 | 520 | 52 in series | 1131 | +557 | 20.1 | strong inversion, triode |
-| M2G | sg13_hv_pmos | 10 | 100 | 10 in series | 451 | -132 | 2508 | weak inversion, saturation |
-| M3G | sg13_hv_nmos | 40 | 2.4 | 4 in parallel | 676 | -274 | 2911 | weak inversion, saturation |
-| M4G | sg13_hv_nmos | 60 | 80 | 6 strings of 8 | 676 | -187 | 369 | weak inversion, saturation |
-| M5G | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 451 | -187 | 772 | weak inversion, saturation |
-| MS1A, MS1B | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 449, 451 | -143 | 393 | weak inversion, saturation |
-| MS2 | sg13_hv_nmos | 10 | 10 | 1 | 900 | -186 | 2338 | weak inversion, saturation |
-| MS3A/B, MS4A/B | sg13_hv_pmos | 10 | 160 | 16 in series | 450 to 453 | -114 | 569 to 580 | weak inversion, saturation |
-| MS5A, MS5B | sg13_hv_nmos | 10 | 160 | 16 in series | 451 | -113 | 2720 (MS5B) | weak inversion, saturation |
+| M5A, M5B | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 450 | -187 | 759 | weak inversion, saturation |
+| M1G | sg13_hv_pmos | 1.2 | 520 | 52 in series | 1133 | +557 | 20.2 | strong inversion, triode |
+| M2G | sg13_hv_pmos | 10 | 100 | 10 in series | 450 | -132 | 2508 | weak inversion, saturation |
+| M3G | sg13_hv_nmos | 40 | 2.4 | 4 in parallel | 675 | -274 | 2911 | weak inversion, saturation |
+| M4G | sg13_hv_nmos | 60 | 80 | 6 strings of 8 | 675 | -187 | 369 | weak inversion, saturation |
+| M5G | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 450 | -187 | 772 | weak inversion, saturation |
+| MS1A, MS1B | sg13_hv_nmos | 40 | 80 | 4 strings of 8 | 1793, 1802 | -101 | 368 | weak inversion, saturation |
+| MS2 | sg13_hv_nmos | 10 | 10 | 4 in parallel | 3592 | -186 | 2302 | weak inversion, saturation |
+| MS3A/B, MS4A/B | sg13_hv_pmos | 10 | 160 | 16 in series | 1796 to 1805 | -54 | 580 to 630 | moderate inversion, saturation |
+| MS5A, MS5B | sg13_hv_nmos | 10 | 160 | 16 in series | 1797 (MS5B) | -61 | 2720 (MS5B) | moderate inversion, saturation |
 | MR1 to MR6 | sg13_hv_pmos | 0.3 | 10 | 1 each | 302 | -111 (MR1) | 550 (MR1) | weak inversion, diode |
 | MLU, MLK | sg13_hv_pmos | 0.3 | 40 | 4 in series | 76 (MLU) | -111 | 3299 (MLU) | weak inversion |
 | MLS | sg13_hv_nmos | 40 | 10 | 4 in parallel | 77 | -187 | 0.6 | weak inversion, triode |
 | MLW | sg13_hv_nmos | 0.3 | 10 | 1 | under 0.001 | -303 | 2931 | off |
-| MRS, ME2 | sg13_hv_nmos | 0.3 | 10, 40 | 1, 4 in series | | | | on, as switches |
-| ME1, MPC, MPV, MPG, MPA, MPB, MLP | sg13_hv | 0.3 | 10 | 1 each | | | | off while en is high |
+| MRS, ME2, MF3 | sg13_hv_nmos | 0.3 | 10 | 1, 4 and 28 in series | | | | on, as switches |
+| MF1 | sg13_hv_pmos | 0.3 | 10 | 4 in series | | | | on, as a switch |
+| ME1, MF2, MPC, MTR, MVR, MPV, MPG, MPA, MPB, MLP | sg13_hv | 0.3 | 10 | 1 to 24 in series | | | | off while en is high |
 
 ## Benches
 
@@ -97,14 +154,37 @@ that `make nodeset` writes from a converged run at tt_27 (benches/README.md).
   first measured state, so that every state is solved from its neighbour. benches/gm_post.py then
   sets four fixed chains of 52 sg13_hv_pmos 1.2/10 um segments, written in benches/gm_chain.sp, to
   the probed bias of M1A (gm_check) and of M1G at each VTUNE (its current), and solves them in a deck
-  of their own at reltol = 1e-4. A current of M1G under 0.1 nA at any VTUNE voids the run.
+  of their own at reltol = 1e-4. A current of M1G under 0.1 nA at any VTUNE voids the run. Every net
+  carries 1e14 ohm to ground: the kit's PSP devices put no conductance of their own on a net that
+  only off devices reach, and with the start-up devices in place the search found no operating point
+  at the 70 C corners without the shunts. SHUNTGM
 - benches/noise.sp runs `.noise` from 0.1 to 10 Hz on the unity-gain integrator (iout to vinn, 60 pF
   to vss) at 20 mV and refers the output to vinp.
 - benches/pd.sp solves the cell with en low at 27 C and ramps it to the corner's temperature in 15
   steps. Every node needs a shunt to ground, which adds about 57 pA at 1e14 ohm, so the ramp runs at
   1e14 and 5e13 ohm and the bench reports twice the first less the second.
+- benches/startup.sp solves the cell live from the gm nodeset, with the drains of M1 and M1G, their
+  regulating gates, VC and VB held at their tt_27 values for the initial solution only, because at
+  ss_0 and sf_0 the plain search fell back to gmin stepping and found a dead state. It powers the
+  cell down for 10 ms and then drives en with 1 us edges into six on-windows, each ending at the next
+  falling edge: two of 20 ms at VTUNE = 10 mV (after 10 ms and after 5 ms of power-down), two of
+  20 ms at 20 mV, and two of 15 ms at 0 and -10 mV. iout is held at vagnd by a source.
+  benches/startup_post.py solves an operating point with en high from the end state of each window
+  at 10 mV and more and fails the run where VC ends more than 0.1 mV from it (finding R14), where the
+  drain of M1G ends more than 1 mV from vtune or M1G carries more than 15 % off a 52-segment chain at
+  VSD = VTUNE (the live check), or where iout is more than 20 % off the chains at the probed bias of
+  M1A and M1B (the output check). At 0 and -10 mV the summed supply current must return within 2 nA
+  of its value at the window end and end under 5 nA (the boost check). It prints vc_settle_ms (the
+  latest of the windows), i_boost_uA (the peak of the summed supply currents over the whole run),
+  iout_settle_ms and the undershoot of VC below its final value. The run needs 10 fF on every node,
+  Gear integration at trtol = 1, reltol = 5e-4 and vntol = 1e-7 and a step of at most 20 us; with less
+  ngspice stopped near an edge or near the end of the VB clamp.
+- benches/thd.sp drives the same integrator with 100 mV peak at 1 Hz for two periods and takes the
+  THD of the second with ngspice's `fourier`. benches/thd_post.py takes it again by FFT of the
+  written wave and voids the run where the two part (benches/README.md). It carries the shunts of
+  the gm bench; without them the transient stopped in its first millisecond at the 70 C corners.
 
-The gm and pd benches use KLU. The default solver spends minutes at ss_0 in the factorisation. The
+The gm, pd and thd benches use KLU. The default solver spends minutes at ss_0 in the factorisation. The
 noise analysis of ngspice 45 does not run with KLU, so noise.sp keeps the default solver.
 
 With en low and a plain operating point at 70 C, ngspice accepted a state of 0.28 nA at ff_70 that
@@ -164,8 +244,10 @@ budget, which left the servo out of its simulation and counted a folded cascode.
 
 ### Open
 
-- With en low at 70 C the cell has a second DC state of about 5.6 nA (section Benches), and the
-  transient that decides which state a powered-down cell takes is not run.
-- The stability of the servo loop and of the local loops is not simulated. The startup and thd
-  benches are transient and will show it.
-- The start-up boost, the startup and thd benches and every layout are not built.
+- vc_settle is missed on the schematic (section Start-up results), and VC passes below its final
+  value while the VB clamp holds (finding R12).
+- With en low at 70 C the cell has a second DC state of about 5.6 nA (section Benches). The startup
+  bench powers the cell down from its live state for 5 and 10 ms, and its windows at 0 and -10 mV end
+  at the static currents it prints, but no long power-down is run.
+- The loop gains were measured on an earlier netlist (sevstack:servo_loop_stability).
+- Every layout is not built.
