@@ -21,17 +21,17 @@ Findings
      - A minimum sg13_hv inverter and 0.1 pF of switch gates charged in 1 ns draw tens to hundreds of uA at the enable edge.
      - Blocks boost_current at every corner, worst at ff_0.
      - The enable stage, the switches and the boost share one 2 uA budget at ff_0, built from long current-starved devices with a stated 1 us en edge.
-     - Hand sizing, section "VB, VC and the enable path": the enable inverter of four 0.3/10 um segments a side draws 248 nA at its crossover at ff_0 and 407 nA at a 1 us edge without load. The startup bench now covers it at every corner where ngspice runs through (RUNREF): i_boost_uA, the peak of the summed supply currents over six edges of 1 us each way, is BOOSTRANGE. The pull-ups of the power-down switches hang on enr, en inverted twice, since on en their gate capacitance drew 3.4 uA from the supply during the falling edge (doc/gmcell.md, section Enable and power-down).
+     - Hand sizing, section "VB, VC and the enable path": the enable inverter of four 0.3/10 um segments a side draws 248 nA at its crossover at ff_0 and 407 nA at a 1 us edge without load. The startup bench now covers it at every corner where ngspice runs through (.ci/run of 2d3216e on two cores, 2026-12-23): i_boost_uA, the peak of the summed supply currents over six edges of 1 us each way, is 0.88 to 1.31 uA at the six corners that give a figure, under the 2 uA of the row, and 1.40 uA at ff_0 in a scratch run at vntol = 1e-8. The pull-ups of the power-down switches hang on enr, en inverted twice, since on en their gate capacitance drew 3.4 uA from the supply during the falling edge (doc/gmcell.md, section Enable and power-down).
    * - R2. The first enable edge can never settle.
      - With one final value taken at the end of the run, VC is pulled to vdd between the edges and the first edge never settles.
      - Blocks vc_settle.
      - Each edge is measured in its own on-window of at least 20 ms, and the later of the two times is reported.
-     - benches/startup.sp holds six on-windows, each ending at the next falling edge of en, and benches/startup_post.py reports the latest settling time of the windows; tests/test_startup_post.py holds the case of two unequal settling times in both orders (RUNREF).
+     - benches/startup.sp holds six on-windows, each ending at the next falling edge of en, and benches/startup_post.py reports the latest settling time of the windows; tests/test_startup_post.py holds the case of two unequal settling times in both orders (.ci/run of 2d3216e on two cores, 2026-12-23).
    * - R3. The boost never ends at VTUNE of 0 or below.
      - A boost ended by a comparator never sees its error fall under the threshold at VTUNE of 0 or below, so up to 2 uA flows while the cell is on.
      - Lesser, since the case lies outside the tuning range.
      - The boost ends on a timer, alone or with the comparator, and the startup bench checks at 0 and -10 mV that its current returns to zero.
-     - The boost ends on two timers that run down on copies of IB. The boost check of the startup bench at 0 and -10 mV requires the summed supply current to return within 2 nA of its end value and to end under 5 nA (RUNREF: STATICRANGE).
+     - The boost ends on two timers that run down on copies of IB. The boost check of the startup bench at 0 and -10 mV requires the summed supply current to return within 2 nA of its end value and to end under 5 nA (.ci/run of 2d3216e on two cores, 2026-12-23: 0.86 to 4.97 nA at the window ends of the six corners that give a figure, sf_0 at 4.97 nA).
    * - R4. A supply difference adds to VSD1.
      - Any difference between vdd_gm and vdd_bias adds directly to VSD1, and about 100 mV of it turns M2 on in power-down.
      - Lesser while every bench joins the pins.
@@ -41,7 +41,7 @@ Findings
      - About 9 pF on VB driven by a diode of 8.3 nS gives a time constant near 1.1 ms and about 7 ms of settling from 0.5 V.
      - Lesser now, and blocks vc_settle if the boost leaves VB far off.
      - The boost pre-charges VB to within tens of mV, and the hand sizing reports the VB time constant at the lowest-IB corner.
-     - Hand sizing, section "VB, VC and the enable path": at ss_70 and 10 mV, IB is 187 pA, VB carries 18 pF on 6.7 nS and tau is 2.7 ms (a 1 % current step gives 2.7 ms). Settling to 1 mV takes about 15 ms from vss and 9.2 ms from 30 mV below, so the larger M5 of R6 leaves the boost little room. The VB clamp of gm_bias puts VB about 3 mV under its final value within about 1.2 ms of the edge at tt_27, and the startup bench then gives vc_settle_ms of SETTLERANGE (RUNREF), so vc_settle stays open (gmcell:spec:vc_settle). In a scratch run of the branch at tt_27 and 10 mV (not a signoff run) the clamp held VB 3.0 mV under its final value until 5.4 ms after the edge. VB then overshot to 4.6 mV above, rang with a period of about 2.5 ms and stayed within 1 mV from 9.46 ms after the edge on. The hand sizing's single pole of 1.1 ms would bring 3 mV to 1 mV in 1.2 ms, where the run took about 4 ms after the clamp let go. The two differ by about three times because VB does not settle on its own pole here: it rings with VC in the servo loop. The settling-time measurement itself is checked against an exponential of known time constant in tests/test_startup_post.py.
+     - Hand sizing, section "VB, VC and the enable path": at ss_70 and 10 mV, IB is 187 pA, VB carries 18 pF on 6.7 nS and tau is 2.7 ms (a 1 % current step gives 2.7 ms). Settling to 1 mV takes about 15 ms from vss and 9.2 ms from 30 mV below, so the larger M5 of R6 leaves the boost little room. The VB clamp of gm_bias puts VB about 3 mV under its final value within about 1.2 ms of the edge at tt_27, and the startup bench then gives vc_settle_ms of 8.36 to 14.38 ms at the six corners that give a figure, 9.46 ms at tt_27 (.ci/run of 2d3216e on two cores, 2026-12-23), so vc_settle stays open (gmcell:spec:vc_settle). In a scratch run of the branch at tt_27 and 10 mV (not a signoff run) the clamp held VB 3.0 mV under its final value until 5.4 ms after the edge. VB then overshot to 4.6 mV above, rang with a period of about 2.5 ms and stayed within 1 mV from 9.46 ms after the edge on. The hand sizing's single pole of 1.1 ms would bring 3 mV to 1 mV in 1.2 ms, where the run took about 4 ms after the clamp let go. The two differ by about three times because VB does not settle on its own pole here: it rings with VC in the servo loop. The settling-time measurement itself is checked against an exponential of known time constant in tests/test_startup_post.py.
    * - R6. The servo input pair spends the mismatch budget.
      - The servo input pair alone gives 0.44 mV of offset, and the whole replica path gives 0.62 to 0.90 mV against a budget of 0.6 mV.
      - Blocks mismatch_gm_ratio.
@@ -76,7 +76,7 @@ Findings
      - A 2 uA boost on the 6 to 13 pF of VC outruns a comparator biased at 1 nA, so VC reaches vss and takes about 16 ms to recover.
      - Blocks vc_settle.
      - The servo slews VC alone, and the bounded boost acts only on the VB node, clamped at a replica level.
-     - Hand sizing, section "VB, VC and the enable path": VC needs 2.9 pC to come down from vdd and 26 pC to come back up from vss, 1.4 ms and 13 ms at the servo's 2 nA tail. The boost acts on VB only, clamped at a replica level, and VC is pre-charged to a replica level above its final value (R17). VC still passes below its final value, by UNDERRANGE (RUNREF, figure vc_undershoot_mV), while the VB clamp holds after the VC pre-charge has ended. This part of the fix is not met.
+     - Hand sizing, section "VB, VC and the enable path": VC needs 2.9 pC to come down from vdd and 26 pC to come back up from vss, 1.4 ms and 13 ms at the servo's 2 nA tail. The boost acts on VB only, clamped at a replica level, and VC is pre-charged to a replica level above its final value (R17). VC still passes below its final value, by 35.6 to 40.1 mV (.ci/run of 2d3216e on two cores, 2026-12-23, figure vc_undershoot_mV), while the VB clamp holds after the VC pre-charge has ended. This part of the fix is not met.
    * - R13. Half of 50 segments does not tile.
      - With 50 segments a side the fault's 25 segments make 12.5 ABBA units, so the Pair raises and the fault counts as uncaught.
      - Blocks sign-off, since a named fault stands uncaught.
@@ -86,7 +86,7 @@ Findings
      - A VC tail of 2 mV with a time constant of 50 ms settles in 1.2 ms against the end value but in 34.7 ms against the true one.
      - vc_settle can pass a cell that misses it.
      - The final value is an operating point solved with en high from the transient's end state, and the bench fails if the window's end differs from it by more than 0.1 mV.
-     - benches/startup_post.py solves an operating point with en high from each window's end state and fails the run past 0.1 mV; tests/test_startup_post.py holds cases at 0.09 and 0.11 mV. R14FIG
+     - benches/startup_post.py solves an operating point with en high from each window's end state and fails the run past 0.1 mV; tests/test_startup_post.py holds cases at 0.09 and 0.11 mV. In the .ci/run of 2d3216e on two cores, 2026-12-23 the check failed at fs_27, fs_70, sf_70, ss_0 and ss_27, where VC ends 0.24 to 0.42 mV from the operating point after 20 ms; at the six corners that give a figure the end error is 0.02 to 0.097 mV (ss_70).
    * - R15. The zero-current state is a valid DC solution.
      - With the boost off, an operating point can land where M1G, M2G and the VB diode carry no current, so gm reads 0.
      - Blocks binding rows at any corner where the operating point lands there.
@@ -96,17 +96,17 @@ Findings
      - The servo error closes within microseconds while VB still needs 8 to 9.5 ms to come within 1 mV at VTUNE = 10 mV.
      - Blocks vc_settle at VTUNE = 10 mV.
      - The boost ends on the replica's current balance, or drives VB past its final value and ends on a timer.
-     - Both pre-charges end on timers that run down on copies of IB, and neither looks at the servo error (doc/gmcell.md, section Start-up). The fault boost_ends_early runs both timers eight times faster and must fail make startup-check at tt_27 (FAULTREF).
+     - Both pre-charges end on timers that run down on copies of IB, and neither looks at the servo error (doc/gmcell.md, section Start-up). The fault boost_ends_early runs both timers eight times faster and must fail make startup-check at tt_27: the loop then stays in its zero-current state and the live check fails. It was caught in the .ci/run of 2d3216e on two cores, 2026-12-23.
    * - R17. The servo cannot bring VC down from power-down in 10 ms.
      - With VC at vdd in power-down, M2G is off and the servo's input difference never exceeds VTUNE, so only about 0.25 nA of its 0.9 nA tail pulls VC down, and VC took 16.9 ms to come within 1 mV at tt_27 and 20 mV with VB held by a source.
      - Blocks vc_settle at every corner.
      - While the boost runs, VC is held at a replica level, vdd_bias less the VSG of an M2 replica carrying a copy of IB, about VTUNE above its final value.
-     - gm_bias holds the pre-charge (MCR, MCS, MCW, MVC). The startup bench at 20 mV gives vc_settle of SETTLE20 per window (RUNREF). The case with the VC and VB load of three gm_triode cells is not in the CI deck (sevstack:startup_three_cells).
+     - gm_bias holds the pre-charge (MCR, MCS, MCW, MVC). The startup bench at 20 mV gives vc_settle of 7.72 to 14.38 ms at the six corners that give a figure (9.46 ms at tt_27, 14.38 ms at ss_70, where the clamp set for 10 mV leaves VB 47 mV low 1 ms after the edge) per window (.ci/run of 2d3216e on two cores, 2026-12-23). The case with the VC and VB load of three gm_triode cells is not in the CI deck (sevstack:startup_three_cells).
    * - R18. The one-segment enable pull-up spends most of the 2 uA on the falling edge of en.
      - A single 0.3/10 um pull-up drew 1.47 uA at ff_0 with a 1 us edge, against 0.5 uA for the enable path.
      - Leaves little of the 2 uA for the boost.
      - The enable stage returns to four series segments a side, the benches settle its inner nodes by nodeset, and the 2 uA is split as 0.85 uA for the enable path and 1.1 uA for the boost.
-     - ME1 and ME2 are four series segments a side. The split was not measured apart: the startup bench gives the summed peak only (BOOSTRANGE, RUNREF). In scratch runs of the edges alone at ff_0 the peak during the falling edge was 2.12 uA before MPG was lengthened, most of it the discharge of MCG (doc/gmcell.md, section Enable and power-down).
+     - ME1 and ME2 are four series segments a side. The split was not measured apart: the startup bench gives the summed peak only (0.88 to 1.31 uA at the six corners that give a figure, under the 2 uA of the row, and 1.40 uA at ff_0 in a scratch run at vntol = 1e-8, .ci/run of 2d3216e on two cores, 2026-12-23). In scratch runs of the edges alone at ff_0 the peak during the falling edge was 2.12 uA before MPG was lengthened, most of it the discharge of MCG (doc/gmcell.md, section Enable and power-down). With the pull-down of enr split into a switch and an always-on stack, a scratch run of the whole bench at ff_0 gave 1.38 uA at the falling edge of en, where no boost runs, and 1.19 uA at the rising edge, where the boost starts. The first is the figure of the enable path with the pull-ups, and it misses its 0.85 uA share; the second holds the enable path and the boost together and is within the 2 uA of the row. No run separated the boost alone.
    * - Rejected. VB settling of 0.3 s.
      - The time constant of 8 pF over 30 nS was written as 0.27 s, where it is 0.27 ms.
      - None, since there is no fault.
@@ -133,11 +133,11 @@ A second review of the plan raised three more cases, found by reading and not si
      - Rule when built
    * - Case 1. The startup bench passes a loop that never starts.
      - The nodeset from the end state finds the same dead solution, so vc_settle and boost_current both pass with VC near vdd.
-     - Built: the live check of benches/startup_post.py, with cases in tests/test_startup_post.py, and the fault loop_left_dead (FAULTREF).
+     - Built: the live check of benches/startup_post.py, with cases in tests/test_startup_post.py, and the fault loop_left_dead, caught in the .ci/run of 2d3216e on two cores, 2026-12-23.
      - At the end of each on-window with VTUNE of 10 mV or more, the bench fails unless the M1G drain is within 1 mV of vtune and the M1G current matches the gm bench's live value.
    * - Case 2. The output stays dead after VC has settled.
      - At VTUNE = 10 mV the gate of M3B charges with only about 45 pA for over 4 ms more, while M4B pulls about 0.25 nA from iout.
-     - Built: the output check of benches/startup_post.py and the goal iout_settle_ms of at most 10 ms, which is missed (IOUTRANGE, RUNREF; sevstack:startup_iout_settle). The gate of M3B is held at iout in power-down. The fault iout_stays_off (FAULTREF).
+     - Built: the output check of benches/startup_post.py, and the figure iout_settle_ms, which nothing gates, because the specification has no row for it and signoff refused a goal on a bench figure. It misses 10 ms (11.97 to 18.42 ms at the six corners that give a figure, .ci/run of 2d3216e on two cores, 2026-12-23; sevstack:startup_iout_settle). The gate of M3B is held at iout in power-down. The fault iout_stays_off is not caught: under it ngspice stops the startup run at tt_27 with a time step too small 40.5 ms into the run, before the output check can report (.ci/run of 2d3216e on two cores, 2026-12-23), and it stays as a listed miss (gmcell:faults:iout_stays_off).
      - The startup bench holds iout at vagnd and requires its current to settle within 10 ms of each enable edge, at VTUNE = 10 mV too, and the gate of M3B is pre-charged if needed.
    * - Case 3. gmcell has no enb port.
      - A gm_triode added to share vc and vb needs enb, and gmcell offers only en, which has the wrong polarity.
@@ -169,38 +169,53 @@ We then ran a probe of our own, 171 library cases and 11 generator runs, on the 
 Measured CI times
 -----------------
 
-CI must end within 60 minutes on a 2-core machine. The times below come from ``.ci/run`` on a clean clone of c310450 on 2026-12-23, held to two cores with ``taskset -c 0,1`` and run with an empty HOME. It passed in 286 s. Bench times are from ``make bench-times`` on that run's folders, and the wall time of a bench group is about half the sum of its runs, since signoff runs two at a time. The gm runs at tt_0 and tt_27 started beside DRC and took 11.1 and 8.1 s, where ``signoff sim`` on two cores gave 2.9 and 2.6 s. A second two-core run, of 291c831 while other cores of the machine ran ngspice, passed in 334 s, with gm at 3.3 to 7.1 s a run at 11 corners, 11.7 and 12.9 s at tt_0 and tt_27 beside DRC, and 33.7 s at ss_0 and 28.3 s at sf_0, past the 25 s budget (sevstack:gm_run_time_ss_0). On all eight cores ``.ci/run`` of 291c831 passed in 226 s. After the repairs of the library's inputs, ``.ci/run`` of 9c0f19d on a clean clone, on two cores with an empty HOME, passed with make gmcell 18 s, make test 61 s for 370 cases, make drawn 0 s and make signoff 205 s (spec 118 s, faults 87 s). The test cases grew by 117, most of which draw small cells through the kit's PCells; the whole run was not timed apart from its steps.
+CI must end within 60 minutes on a 2-core machine. The times below come from ``.ci/run`` on a clean clone of 2d3216e on 2026-12-23, held to two cores with ``taskset -c 0,1`` and run with an empty HOME. It passed in 2,283 s with SIGNOFF OPEN. Bench times are from ``make bench-times`` on that run's folders, and the wall time of a bench group is about half the sum of its runs, since signoff runs two at a time. The earlier figures of c310450, before the startup and thd benches joined, are kept in the last column where they differ.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 44
+   :widths: 26 18 34 22
 
    * - Step
      - Budget on 2 cores
-     - Measured
+     - Measured (2d3216e)
+     - Measured (c310450)
    * - make gmcell, make test, make drawn
      - 2 min
-     - 21 s, 41 s (253 cases) and under 1 s; 18 s, 61 s (370 cases) and under 1 s in the run of 9c0f19d
+     - 15 s, 77 s of pytest (485 cases), 78 s in all and under 1 s
+     - 21 s, 41 s (253 cases) and under 1 s
    * - DRC, LVS and extraction of four cells
      - 10 min
-     - 13 s for m1_pair, the only cell laid out
+     - 28 s for m1_pair, the only cell laid out
+     - 13 s
    * - gm at 15 corners and 40 samples
      - 3 min, at most 25 s a run
-     - 214 s of runs, about 107 s of wall time. 2.8 to 3.8 s a run at 11 corners and over the 40 samples, 20.3 s at sf_0 and 21.1 s at ss_0, where the operating point falls back to gmin stepping
+     - 326 s of runs. 3.7 to 10.2 s a run at 12 corners, 4.3 s median and 6.2 s most over the 40 samples, 26.8 s at ff_70, 29.7 s at sf_0 and 30.1 s at ss_0, where the search falls back to dynamic gmin stepping (sevstack:gm_run_time_ss_0)
+     - 214 s of runs
    * - startup at 15 corners
      - 12 min, at most 90 s a run
+     - 2,248 s of runs. 167 to 209 s for each run that goes through, and 7.9 to 121 s where ngspice stops (sevstack:startup_run_time)
      - not built
    * - thd at 15 corners
      - 8 min, at most 60 s a run
+     - 471 s of runs, 19.2 to 59.0 s a run
      - not built
    * - noise and pd
      - 1 min
-     - noise 2.0 s, pd 1.8 to 2.9 s a corner and 33 s in all
+     - noise 3.0 s, pd 3.1 to 4.6 s a corner and 55 s in all
+     - noise 2.0 s, pd 33 s in all
+   * - spec group in all
+     - 
+     - 1,555 s
+     - 126 s
    * - faults
      - 10 min
+     - 630 s for nine faults, four of them a startup run at tt_27 each
      - 94 s for five faults
    * - whole CI
      - 46 min
-     - 286 s (make signoff 221 s, of which spec 126 s)
+     - 2,283 s (make signoff 2,187 s)
+     - 286 s
+
+The startup group runs over its 12 minutes (about 19 minutes of wall time) and the faults over their 10 minutes, and the whole run stays within the 60 minutes of CI but over the 46 minutes of the plan's split.
 
 Before this bench was reworked, a run of 2026-12-23 on two cores spent 2,052 s in the spec group alone, because each gm run made two full operating-point searches of 25 to 30 s.

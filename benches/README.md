@@ -34,6 +34,12 @@ With en low the nodes carry femtoamperes, and ngspice needs a shunt from every n
 bench runs its ramp at 1e14 and at 5e13 ohm and takes the supply current without shunts as twice the
 first less the second, since the shunt current follows 1/R.
 
+With en high the start-up devices leave nets that only off devices reach (the inner nets of the
+off pull-ups, the source of the clamp switch), and the kit's PSP devices put no conductance of their
+own there. The gm, thd and startup decks therefore carry 1e14 ohm on every net; without it the gm
+search found no operating point at the 70 C corners. At tt_27 the shunts move gm_10mV and the ratio
+by about 0.35 % and gm_20mV by about 0.1 % (doc/gmcell.md, section Results).
+
 ## THD
 
 The thd bench drives the integrator loop of the noise bench with 100 mV peak at 1 Hz around agnd. The

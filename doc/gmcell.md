@@ -157,7 +157,7 @@ that `make nodeset` writes from a converged run at tt_27 (benches/README.md).
   of their own at reltol = 1e-4. A current of M1G under 0.1 nA at any VTUNE voids the run. Every net
   carries 1e14 ohm to ground: the kit's PSP devices put no conductance of their own on a net that
   only off devices reach, and with the start-up devices in place the search found no operating point
-  at the 70 C corners without the shunts. SHUNTGM
+  at the 70 C corners without the shunts. Their effect on the figures is in section Results.
 - benches/noise.sp runs `.noise` from 0.1 to 10 Hz on the unity-gain integrator (iout to vinn, 60 pF
   to vss) at 20 mV and refers the output to vinp.
 - benches/pd.sp solves the cell with en low at 27 C and ramps it to the corner's temperature in 15
@@ -197,55 +197,104 @@ state can end in the other one is left to the transient of the startup bench.
 ## Results on the schematic
 
 The figures below come from `signoff run signoff/gmcell.toml` inside `.ci/run` on a clean clone of
-c310450 on 2026-12-23, held to two cores (build/signoff/gmcell/spec/). Each row is simulated at the
-15 corners, and the mismatch rows over 40 samples at tt_27.
+2d3216e on 2026-12-23, held to two cores (build/signoff/gmcell/spec/). A run of the same decks and
+netlists on eight cores (8ac7a2a) gave the same values to the last digit. Each row is simulated at
+the 15 corners, and the mismatch rows over 40 samples at tt_27.
 
 | row | limit | lowest | highest | result |
 |---|---|---|---|---|
-| gm_20mV (nA/V) | 1.4 to 2.6 | 1.609 (ss_70) | 2.231 (ff_0) | met |
-| gm_ratio | 4 to 6 | 4.367 (ff_70) | 4.964 (fs_0) | met |
-| idd_50mV (nA) | at most 8 | 4.419 (ss_70) | 6.455 (ff_0) | met |
-| gm_check (%) | at most 10 | 0.13 (ss_0) | 1.95 (ff_70) | met |
-| noise (uVrms, tt_27) | at most 500 | 178.0 | | met |
-| mismatch_gm_20mV (nA/V) | 1.4 to 2.6 | 1.877 | 2.030 | met in 40 of 40 |
-| mismatch_gm_ratio | 4 to 6 | 4.655 | 5.178 | met in 40 of 40 |
-| bias_current (nA, stretch) | at most 10 | 6.25 (ss_27) | 10.29 (ff_70) | missed at ff_70 |
-| gm_spread_10mV (stretch) | at most 3 % | 3.51 % | | missed |
-| pd_current (nA, stretch) | at most 0.1 | 0.0018 (fs_0) | 0.266 (ff_70) | missed at ff_27 (0.106) and ff_70 |
+| gm_20mV (nA/V) | 1.4 to 2.6 | 1.609 (ss_70) | 2.224 (ff_0) | met |
+| gm_ratio | 4 to 6 | 4.905 (ss_70) | 4.980 (ff_70) | met |
+| idd_50mV (nA) | at most 8 | 4.441 (ss_70) | 6.475 (ff_0) | met |
+| gm_check (%) | at most 10 | 0.13 (ss_0) | 2.08 (ff_70) | met |
+| noise (uVrms, tt_27) | at most 500 | 178.1 | | met |
+| thd (%) | at most 1 | 0.127 (fs_70) | 0.208 (ff_70) | met, 0.171 at tt_27 |
+| vc_settle (ms) | at most 10 | 8.36 (ff_27) | 14.38 (ss_70) | missed; no figure at nine corners |
+| boost_current (uA) | at most 2 | 0.88 (ss_70) | 1.31 (tt_0) | no figure at nine corners |
+| mismatch_gm_20mV (nA/V) | 1.4 to 2.6 | 1.887 | 2.029 | met in 40 of 40 |
+| mismatch_gm_ratio | 4 to 6 | 4.624 | 5.301 | met in 40 of 40 |
+| bias_current (nA, stretch) | at most 10 | 16.86 (ss_70) | 24.43 (ff_0) | missed at all corners |
+| gm_spread_10mV (stretch) | at most 3 % | 3.76 % | | missed |
+| pd_current (nA, stretch) | at most 0.1 | 0.0026 (fs_0) | 0.311 (ff_70) | missed at ff_70, sf_70 (0.109) and fs_70 (0.105) |
 
-Over the 40 samples at tt_27 the spread (one sigma over the mean) of gm is 3.51 % at 10 mV, 1.91 % at
-20 mV and 1.05 % at 50 mV, and that of the ratio 2.70 %.
+Over the 40 samples at tt_27 the spread (one sigma over the mean) of gm is 3.76 % at 10 mV, 1.97 % at
+20 mV and 1.04 % at 50 mV, and that of the ratio 3.00 %. Before the start-up devices were added
+(.ci/run of c310450) it was 3.51 %, 1.91 %, 1.05 % and 2.70 %; the four tail units of the servo
+and its new operating point are the likeliest cause, which was not separated by a run.
 
-Against the bench of the previous note, which took its figures at the end of gmin stepping, gm at
-10 mV and the ratio moved by up to 0.19 % (the ratio at ff_70 from 4.375 to 4.367), and they now agree
-with runs at reltol = 1e-5 to 0.013 % at the 13 corners where such a run converges (it does not at
-ss_0 and sf_0). The pd figures are lower than before by the 5.7 pA that the shunts of 1e15 ohm added,
-and the bench now solves ff_27 and sf_27 (0.029 nA).
+- gm_ratio now lies within 4.905 to 4.980 at every corner. Before the start-up devices it was 4.367
+  at ff_70, where the replica held VSD1 1.19 mV above VTUNE at 20 mV; that run had one servo tail
+  unit, and the cause of the change was not separated by a run.
+- The vdd_bias current is ID1G plus the servo's tail, which the two input branches return, plus the
+  leaker reference. The tail of four units carries 3.6 nA at tt_27 and 20 mV, which takes the total
+  past the 10 nA of the stretch row at every corner.
+- The gm and thd decks carry shunts of 1e14 ohm on every net (section Benches). At tt_27 a run at
+  1e15 ohm moved gm_10mV by 0.35 %, gm_20mV by 0.09 %, gm_ratio by 0.33 % and idd_50mV by 0.4 %
+  against 1e14 (scratch runs of 2026-12-23); at 1e15 ohm ff_70 found no operating point.
 
-- gm_ratio is lowest at ff_70, where the replica holds VSD1 1.19 mV above VTUNE at 20 mV. The hand
-  sizing's core with an ideal servo showed the same corner at +1.8 mV at 10 mV, so the error comes
-  from the core and not from the servo.
-- The vdd_bias current is ID1G plus twice the servo tail plus the leaker reference. At ff_70 the
-  reference chain carries about 1 nA, which takes the total past the 10 nA of the stretch row.
+### Start-up results
+
+From the same run, startup bench, windows at VTUNE = 10 mV (1, 2) and 20 mV (3, 4). vc_settle is
+the latest of the four windows; i_boost the peak of the summed supply currents over the whole run;
+i_end the supply current at the end of the windows at 0 and -10 mV.
+
+| corner | vc_settle (ms) | i_boost (uA) | VC undershoot (mV) | iout_settle (ms) | i_end at 0 / -10 mV (nA) |
+|---|---|---|---|---|---|
+| tt_27 | 9.46 | 1.154 | 36.6 | 14.02 | 4.79 / 1.15 |
+| tt_0 | 12.45 | 1.314 | 35.6 | 14.25 | 4.56 / 0.86 |
+| tt_70 | 11.82 | 0.938 | 39.5 | 15.96 | 4.06 / 2.23 |
+| ff_27 | 8.36 | 1.226 | 36.1 | 13.27 | 3.71 / 1.93 |
+| sf_0 | 11.92 | 1.309 | 36.6 | 11.97 | 4.97 / 0.96 |
+| ss_70 | 14.38 | 0.884 | 40.1 | 18.42 | 4.43 / 1.44 |
+
+At fs_27, fs_70, sf_70, ss_0 and ss_27 VC ends each 10 mV window 0.24 to 0.42 mV from the operating
+point solved from its end state, so the run fails finding R14 and gives no figure; measured all the
+same, the latest settling there is 13.7 to 16.9 ms (ss_0) and i_boost 0.93 to 1.23 uA. At ff_0
+(19.8 ms into the run), ff_70 (90.6 ms), fs_0 (5.0 ms) and sf_27 (20.1 ms) ngspice stops with a time
+step too small. At ff_0 a scratch run at vntol = 1e-8 went through and gave vc_settle 7.12 ms and
+i_boost 1.40 uA, 1.38 uA of it at the falling edge of en and 1.19 uA at the rising one.
+
+The slowest corner with a figure is ss_70 (boost end 7.19 ms after each edge). After each edge at
+10 mV, VC starts at vdd_bias and lies 480 mV above its final value 1 ms after the edge and 230 mV
+above at 2 ms. A scratch run with 30 units of MCS in place of ten still left VC 444 mV above at 1
+ms and then 63 mV under at 2 ms, so the current of MCS is not what holds the first millisecond back,
+and what does was not found. VC reaches its final value near 3 ms,
+passes 40 mV under it at 5.7 ms while the VB clamp holds, is back within 1.5 mV at 7 ms and stays
+within 1 mV from 11.0 ms. VB lies 19 mV under its final value 1 ms after the edge and about 4 mV
+under from 3 to 5 ms on the clamp, rises to 4.8 mV above at 7.2 ms when the clamp lets go, and rings
+down with VC (1.0 mV under at 9 ms, 1.1 mV above at 11 ms). At 20 mV the clamp, set for 10 mV,
+leaves VB 47 mV under its final value at 1 ms and 31 mV under at 3 ms, and VC is still 16 mV above
+at 9 ms and 2 mV above at 13 ms; it stays within 1 mV from 14.4 ms. iout, held at vagnd, carries 1.4
+nA 5 ms after a 10 mV edge while VC passes its final value, and settles at 18.4 ms after the 10 mV
+edges and 13.2 ms after the 20 mV ones.
 
 ### Cross-checks
 
-| figure | this run | second figure | ratio |
+| figure | first figure (run) | second figure | ratio |
 |---|---|---|---|
-| gm at 20 mV, tt_27 (nA/V) | 1.952 | beta1 x VTUNE = 1.944 (hand sizing) | 1.004 |
-| input noise, tt_27 (uVrms) | 178.0 | 171 (hand sizing) | 1.041 |
-| vdd_gm current at 50 mV, tt_27 (nA) | 5.387 | 5.39 (hand sizing) | 0.999 |
-| spread of gm at 10 mV over 40 samples | 3.51 % | 3.7 % from the 0.375 mV offset budget (hand sizing) | 0.95 |
-| beta1 x VSD1, tt_27 (nA/V) | 1.9574 (chain deck of the post) | 1.9572 (chain solved in the bench deck, tests/cases/chain_in_deck.cir) | 1.000 |
-| pd current, tt_27 (nA) | 0.01047 (ramp, two shunts) | 0.01043 (plain operating points at 5e14 and 2.5e14 ohm) | 1.004 |
+| gm at 20 mV, tt_27 (nA/V) | 1.953 (2d3216e) | beta1 x VTUNE = 1.944 (hand sizing) | 1.005 |
+| input noise, tt_27 (uVrms) | 178.1 (2d3216e) | 171 (hand sizing) | 1.041 |
+| vdd_gm current at 50 mV, tt_27 (nA) | 5.410 (2d3216e) | 5.39 (hand sizing) | 1.004 |
+| spread of gm at 10 mV over 40 samples | 3.76 % (2d3216e) | 3.7 % from the 0.375 mV offset budget (hand sizing) | 1.02 |
+| beta1 x VSD1, tt_27 (nA/V) | 1.9574 (chain deck of the post, c310450) | 1.9572 (chain solved in the bench deck, tests/cases/chain_in_deck.cir) | 1.000 |
+| pd current, tt_27 (nA) | 0.01047 (ramp, two shunts, c310450) | 0.01043 (plain operating points at 5e14 and 2.5e14 ohm) | 1.004 |
+| THD, tt_27 (%) | 0.1706 (fourier, 2d3216e) | 0.1706 (FFT of the same wave, benches/thd_post.py) | 1.000 |
 
-The spread of gm at 10 mV is 0.35 mV of VSD1 one sigma, against the 0.375 mV of the hand sizing's
-budget, which left the servo out of its simulation and counted a folded cascode.
+The pd and chain rows were not run again on the netlist with the start-up devices. The spread of gm
+at 10 mV is 0.38 mV of VSD1 one sigma, against the 0.375 mV of the hand sizing's budget, which left
+the servo out of its simulation and counted a folded cascode.
 
 ### Open
 
-- vc_settle is missed on the schematic (section Start-up results), and VC passes below its final
-  value while the VB clamp holds (finding R12).
+- vc_settle is missed on the schematic at four of the six corners that give a figure, and five
+  corners fail finding R14 (section Start-up results). VC passes 36 to 40 mV below its final value
+  while the VB clamp holds (finding R12).
+- ngspice stops the startup run with a time step too small at four corners, always with a trouble
+  node inside an M1 stack, and no option set tried ran through at every corner (benches/startup.sp).
+- The VB clamp is set for 10 mV and leaves VB 30 to 47 mV low at 20 mV, and VC stays near vdd_bias
+  for about a millisecond after each edge; both are the next things to study for vc_settle.
+- With its timers eight times too fast (fault boost_ends_early) the loop stays in its zero-current
+  state at tt_27, so the leaker alone does not start the cell within a window.
 - With en low at 70 C the cell has a second DC state of about 5.6 nA (section Benches). The startup
   bench powers the cell down from its live state for 5 and 10 ms, and its windows at 0 and -10 mV end
   at the static currents it prints, but no long power-down is run.
