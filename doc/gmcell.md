@@ -254,19 +254,19 @@ same, the latest settling there is 13.7 to 16.9 ms (ss_0) and i_boost 0.93 to 1.
 step too small. At ff_0 a scratch run at vntol = 1e-8 went through and gave vc_settle 7.12 ms and
 i_boost 1.40 uA, 1.38 uA of it at the falling edge of en and 1.19 uA at the rising one.
 
-The slowest corner with a figure is ss_70 (boost end 7.19 ms after each edge). After each edge at
-10 mV, VC starts at vdd_bias and lies 480 mV above its final value 1 ms after the edge and 230 mV
-above at 2 ms. A scratch run with 30 units of MCS in place of ten still left VC 444 mV above at 1
-ms and then 63 mV under at 2 ms, so the current of MCS is not what holds the first millisecond back,
-and what does was not found. VC reaches its final value near 3 ms,
-passes 40 mV under it at 5.7 ms while the VB clamp holds, is back within 1.5 mV at 7 ms and stays
-within 1 mV from 11.0 ms. VB lies 19 mV under its final value 1 ms after the edge and about 4 mV
-under from 3 to 5 ms on the clamp, rises to 4.8 mV above at 7.2 ms when the clamp lets go, and rings
-down with VC (1.0 mV under at 9 ms, 1.1 mV above at 11 ms). At 20 mV the clamp, set for 10 mV,
-leaves VB 47 mV under its final value at 1 ms and 31 mV under at 3 ms, and VC is still 16 mV above
-at 9 ms and 2 mV above at 13 ms; it stays within 1 mV from 14.4 ms. iout, held at vagnd, carries 1.4
-nA 5 ms after a 10 mV edge while VC passes its final value, and settles at 18.4 ms after the 10 mV
-edges and 13.2 ms after the 20 mV ones.
+The slowest corner with a figure is ss_70, where the post gives boost_end_ms = 7.19. After each edge
+at 10 mV, VC starts at vdd_bias and lies 480 mV above its final value 1 ms after the edge and 230 mV
+above at 2 ms. A scratch run with 30 units of MCS in place of ten still left VC 444 mV above at 1 ms
+and then 63 mV under at 2 ms, so the current of MCS is not what holds the first millisecond back,
+and what does was not found. VC crosses its final value between 2 and 3 ms, passes 40 mV under it at
+5.7 ms while the VB clamp holds, is back within 1.5 mV at 7 ms and stays within 1 mV from 11.0 ms.
+VB lies 19 mV under its final value 1 ms after the edge and about 4 mV under from 3 to 5 ms on the
+clamp, rises to 4.8 mV above at 7.2 ms when the clamp lets go, and rings down with VC (1.0 mV under
+at 9 ms, 1.1 mV above at 11 ms). At 20 mV the clamp, set for 10 mV, leaves VB 47 mV under its final
+value at 1 ms and 31 mV under at 3 ms, and VC is still 16 mV above at 9 ms and 2 mV above at 13 ms;
+it stays within 1 mV from 14.4 ms. iout, held at vagnd, carries 1.4 nA 5 ms after a 10 mV edge
+while VC passes its final value, and settles at 18.4 ms after the 10 mV edges and 13.2 ms after the
+20 mV ones.
 
 ### Cross-checks
 
