@@ -268,6 +268,26 @@ it stays within 1 mV from 14.4 ms. iout, held at vagnd, carries 1.4 nA 5 ms afte
 while VC passes its final value, and settles at 18.4 ms after the 10 mV edges and 13.2 ms after the
 20 mV ones.
 
+### Attempts at vc_settle
+
+Each attempt below was judged on the startup bench of its commit; the figures of the first were
+not kept.
+
+1. 65c18fa and before: one servo tail unit, no compensation on VC, the pull-ups of the power-down
+   switches on en, boost windows of 15 ms. The runs of that netlist were scratch runs whose figures
+   were not written down.
+2. Four servo tail units and 16 compensation units on VC (MCC): sf_0 settled in 10.99 ms in a
+   scratch run of 2026-12-23.
+3. 20c3b75: pull-ups on enr, MPG of eight segments, MCG on g3g and a VB clamp of 26 units. In its
+   .ci/run (spec group read from the log; the run was cut off in its faults group) vc_settle was met
+   at ff_0 (7.13 ms), ff_27 (8.46 ms) and tt_27 (9.41 ms) and missed at tt_0 (12.56 ms), tt_70
+   (11.82 ms), ss_70 (14.36 ms) and sf_0 (11.85 ms); R14 failed at six corners and ngspice stopped
+   at ff_70 and sf_27. The gm bench found no operating point at seven corners on that netlist.
+4. A scratch variant of 3 with MVK of two units: sf_0 10.11 ms, tt_0 11.04 ms and ff_0 9.32 ms, but
+   tt_27 failed R14 (0.154 mV) and VC passed about 50 mV under its final value, so it was not kept.
+5. 2d3216e: the pull-down of enr split into a switch and an always-on stack (section Enable and
+   power-down), and the gm and thd decks with shunts. The figures are those of the table above.
+
 ### Cross-checks
 
 | figure | first figure (run) | second figure | ratio |
