@@ -5,7 +5,8 @@
 * ss_0, nearly all of it in the factorisation. The kit's PSP devices put no conductance of their
 * own on a net that only off devices reach (the inner nets of an off stack, the source of a clamp
 * switch), and without a shunt of 1e14 ohm on every net the search found no operating point at
-* the 70 C corners (scratch runs of 2026-12-23). SHUNTNOTE
+* the 70 C corners. At 1e15 ohm ff_70 failed, and at tt_27 the figures moved by up to 0.4 %
+* against 1e14 (scratch runs of 2026-12-23).
 .option klu rshunt=1e14
 
 * SUPPLIES, EACH WITH ITS OWN SOURCE
