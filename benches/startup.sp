@@ -13,10 +13,11 @@
 * where the VB clamp lets go, with a trouble node inside an M1 stack; at vntol = 1e-7 both ran
 * through. Once the pull-down of enr was split into a switch and an always-on stack, ff_0 stopped
 * so again at 19.8 ms. At vntol = 1e-8 ff_0 ran through, but tt_27, ff_70, fs_0, sf_27 and sf_70
-* stopped, and the start-up faults need tt_27; 10 fF or 100 fF on every node, reltol = 2e-4 and
-* trapezoidal integration each moved the stops to other corners, and trapezoidal integration made
-* the supply current alternate by 2 nA from step to step (scratch runs of 2026-12-23). The shunts
-* of 1e14 ohm are those of pd.sp.
+* stopped, and the start-up faults need tt_27. With 100 fF on every node tt_27, fs_0, sf_27 and
+* ff_70 ran through, but VC ended the first 10 mV window 0.19 to 1.12 mV off its operating point,
+* tt_27 at 0.21 mV. At reltol = 2e-4 tt_27 and ff_70 stopped. Trapezoidal integration ran through at
+* ff_0, but the supply current then alternated by 2 nA from step to step (scratch runs of
+* 2026-12-23). The shunts of 1e14 ohm are those of pd.sp.
 .option klu rshunt=1e14 cshunt=1e-14 method=gear trtol=1 reltol=5e-4 vntol=1e-7
 
 * SUPPLIES AND INPUTS
