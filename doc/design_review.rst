@@ -107,6 +107,11 @@ Findings
      - Leaves little of the 2 uA for the boost.
      - The enable stage returns to four series segments a side, the benches settle its inner nodes by nodeset, and the 2 uA is split as 0.85 uA for the enable path and 1.1 uA for the boost.
      - ME1 and ME2 are four series segments a side. The split was not measured apart: the startup bench gives the summed peak only (0.88 to 1.31 uA at the six corners that give a figure, under the 2 uA of the row, and 1.40 uA at ff_0 in a scratch run at vntol = 1e-8, .ci/run of 2d3216e on two cores, 2026-12-23). In scratch runs of the edges alone at ff_0 the peak during the falling edge was 2.12 uA before MPG was lengthened, most of it the discharge of MCG (doc/gmcell.md, section Enable and power-down). With the pull-down of enr split into a switch and an always-on stack, a scratch run of the whole bench at ff_0 gave 1.38 uA at the falling edge of en, where no boost runs, and 1.19 uA at the rising edge, where the boost starts. The first is the figure of the enable path with the pull-ups, and it misses its 0.85 uA share; the second holds the enable path and the boost together and is within the 2 uA of the row. No run separated the boost alone.
+   * - Power-up with en high.
+     - Neither pre-charge runs, and the cell starts on the leaker alone.
+     - Start far slower than vc_settle allows.
+     - en is held low until both supplies are up.
+     - Stated in "gmcell design note", section Start-up. Not simulated.
    * - Rejected. VB settling of 0.3 s.
      - The time constant of 8 pF over 30 nS was written as 0.27 s, where it is 0.27 ms.
      - None, since there is no fault.

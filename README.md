@@ -7,12 +7,12 @@ writes one device at a time, exactly as LVS sees them.
 
 The first block built with it is gmcell, the strong-inversion triode transconductor of "A simple nA/V
 CMOS transconductor for ultra-low power low-frequency gm-C filters", with its replica bias generator,
-power-down and start-up boost. Its specification is `signoff/gmcell.limits.toml`. The whole circuit
-except the start-up boost is described in sevstack and netlisted (gm_triode, gm_bias and gmcell), and
-signoff simulates that schematic with the gm, noise, pd and thd benches. Only the input pair `m1_pair` is
-laid out so far, and it passes signoff's DRC, LVS, extraction and LEF checks. The rest of the block
-stands in `signoff/pending`. `doc/sevstack.md` describes how the arrays are drawn, and `doc/gmcell.md`
-the circuit and its results on the schematic.
+power-down and start-up boost. Its specification is `signoff/gmcell.limits.toml`. The whole circuit,
+start-up boost included, is described in sevstack and netlisted (gm_triode, gm_bias and gmcell), and
+signoff simulates that schematic with the gm, noise, pd, startup and thd benches. Only the input pair
+`m1_pair` is laid out so far, and it passes signoff's DRC, LVS, extraction and LEF checks. The rest of
+the block stands in `signoff/pending`. `doc/sevstack.md` describes how the arrays are drawn, and
+`doc/gmcell.md` the circuit and its results on the schematic.
 
 ## Set-up
 

@@ -101,6 +101,11 @@ The order is VC first, then VB, so that VC has found its replica level before VB
 R16 asks that the boost end on the replica's balance or on a timer, never on the servo error; here
 both pre-charges end on the timers alone.
 
+The boost runs only on a rising edge of en after power-down, because MTR and MVR pull tm and tv up
+only while en is low. With en high while the supplies rise, the timers start low and neither
+pre-charge runs, so the cell starts on the leaker alone, far slower than vc_settle allows. en must
+therefore be held low until both supplies are up.
+
 The local loop of M2G and M3G around the drain of M1G had under 1 degree of phase margin at VTUNE =
 50 mV at ff_0 without compensation. Two PMOS 10/10 um units from g3g to vdd_bias (MCG) give it 42 to
 61 degrees, from loop-gain runs on the netlist of 7f3914e with one unit of servo tail. The servo
