@@ -11,7 +11,7 @@ form of the characterisation bench of the same name.
 | gm_post.py | runs `gm_chain.sp`, four reference chains of 52 segments at the bias that gm.sp probed, and voids the run on a dead replica | gm_check_pct |
 | noise.sp | .noise of the unity-gain integrator with 60 pF at VTUNE = 20 mV, 0.1 to 10 Hz | vn_rms_uV |
 | pd.sp | en low, solved at 27 C and ramped to the corner's temperature, at two shunt resistances | idd_pd_nA |
-| startup.sp | en low for 10 ms, then six 1 us edges of en into on-windows at VTUNE = 10, 20, 0 and -10 mV with iout held at vagnd, writing the waves and the state at each window end | none (figures from startup_post.py) |
+| startup.sp | the cell solved live, then six 1 us rising edges of en into on-windows at VTUNE = 10, 20, 0 and -10 mV, the first after 10 ms of power-down and the others after 5 ms, with iout held at vagnd; writes the waves and the state at each window end | none (figures from startup_post.py) |
 | startup_post.py | solves an operating point with en high from each window end, and voids the run on a window that ends off it, a dead loop, a wrong iout or a boost that does not end | vc_settle_ms, i_boost_uA |
 | thd.sp | transient of the integrator loop of noise.sp with vinp 100 mV peak at 1 Hz, two periods, `fourier` over the last | thd_pct |
 | thd_post.py | FFT of the last period of the wave that thd.sp writes, and voids the run where it parts from thd_pct | none (prints thd_fft_pct) |
